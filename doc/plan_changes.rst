@@ -31,29 +31,53 @@ Routing
 R1. The router solves one group of nets at a time, in place of one model for
 all nets. A group is a single net, or the two nets of a differential pair,
 which are routed together as mirror images about the placement's axis.
-Groups are routed in order of their span, longest first, and each routed
-group becomes an obstacle for the next. When a group finds no route, it moves
-to the front of the order and routing starts again, at most 12 times. Each
-solve has one worker, a fixed seed and a deterministic-time limit. A group's
-route is accepted when CP-SAT reports it FEASIBLE or OPTIMAL; routing is not
-required to be proven optimal, placement still is. A cell that finds no route
-in 12 attempts fails the build with the group and the solver's status.
 Nets that must cross the axis as mirror images (the hold pair of
 mcml_dlat_1, the upper pairs of mcml_xor2_1) cannot be mirror images on one
 layer; the router gains a crossover on two layers with that cell, and its
 symmetry is then judged by mismatch_pct.
 
 R2. Every gap below the spacing rule between two shapes of one net must be
-filled completely by another used shape of that net, because the kit's DRC
-measures spacing and notches without regard to nets. Touching at a rail does
-not count as filling.
+closed, because the kit's DRC measures spacing and notches without regard to
+nets. A gap is closed by another used shape of that net that covers it
+completely, or, where the two shapes only face each other across a corner,
+by a used shape that runs on past one of the two facing corners, which leaves
+a plain inside corner. Touching at a rail does not count as closing.
+
+R4. Every group's model ends with a proof. Before any group is solved
+exactly, each group gets a seed route, the cheapest tree that joins its
+terminals and pin pads on the grid, found by a shortest-path search that
+ignores the group's own spacing rules. The seeds are negotiated: in each
+round every seed is found again with the elements that other seeds take or
+block made dearer, and an element still contested at the end of a round
+stays dearer for good. The rounds stop when no element is contested, and
+after 30 rounds the build fails. The groups are then solved in order (the
+cell's route_order hint first, then mirror pairs, then nets that reach a
+strap, then the rest, shortest first), each by CP-SAT at least wire length
+inside a corridor of one grid step around its seed, without the elements that
+the seeds of the groups still to come need. Every model must end OPTIMAL
+within its deterministic limit; a model that stops at its limit, or is
+infeasible, fails the build with the cell, the group and the status. A
+corridor is a restriction of the grid, so a route is the shortest inside it,
+not on the whole grid. Each solve is logged with its status, wall time and
+deterministic time.
+
+R5. Every signal pin (every port but VDD, VSS, VRFN and VRFP) gets an access
+pad: a Metal1 square of 0.29 um centred on a Metal2 track of the kit's tech
+LEF (x a multiple of 0.48 um from the cell origin) and on a routing row. No
+Metal2 of any net, and no Via1, comes within the Metal2 space of a Via1 pad
+there, so the block router can drop a Via1 on the pad. Pads cost their
+distance from the middle of the channel between the device rows. Tracks
+within two sites of the pin are offered, together with their mirror images
+about the axis, so that a pair can reach its own tracks as mirror images.
+The bias pins are reached through their straps. OpenROAD's pin access judges
+each cell's LEF in a small placed block, under the tech LEF's tracks and
+under the platform's own tracks.
 
 R3. Every port that has Metal1 is labelled on it in the top cell. VRFN and VRFP
 are also labelled on their Metal2 straps, which are their LEF pins with SHAPE
 ABUTMENT; a cell whose bias port reaches no device (mcml_tocmos_1 has no VRFP
 load) carries the strap alone. The LEF pins of the signal ports are their
-Metal1 shapes, and their Metal2, if any, is under OBS. Pin access of each cell
-is to be checked once the routed block exists.
+Metal1 shapes, and their Metal2, if any, is under OBS.
 
 Row template
 ------------

@@ -15,6 +15,10 @@ PITCH = place.Pitch(end=340, inner=380, gap=210, margin=200, site=template.SITE)
 SUPPLIES = ("VDD", "VSS")
 STRAPS = {"VRFN": template.VRFN_STRAP, "VRFP": template.VRFP_STRAP}
 
+# Metal2 track pitch of the kit's tech LEF, from the cell origin, and how far a pin may reach for one
+TRACK = 480
+ACCESS_REACH = 960
+
 # Routing rows, nm: straps, NMOS strips, gate pads, PMOS strips
 ROWS = (560, 1015, 1150, 1320, 1480, 1730, 1970, 2210, 2450, 2700, 2900, 3050, 3220)
 
@@ -124,11 +128,27 @@ def build_cell(cell, cells_dir="cells", technology=None, log=print):
             columns.add(x)
     columns = sorted(columns)
     columns += [(a + b) // 2 // 5 * 5 for a, b in zip(columns, columns[1:]) if b - a >= 680]
+
+    # Offer each signal pin the Metal2 tracks within two sites of it
+    pins = [name for name in ports if name not in SUPPLIES and name not in STRAPS]
+    for terminal in drawing.terminals:
+        if terminal.net in pins:
+            first = max(1, (terminal.shape.x0 - ACCESS_REACH) // TRACK + 1)
+            last = min(width // TRACK - 1, (terminal.shape.x1 + ACCESS_REACH) // TRACK)
+            tracks = [k * TRACK for k in range(first, last + 1)]
+            columns += tracks
+
+            # Mirror them too, so that a mirror pair can reach its own tracks
+            if placement.axis2 is not None:
+                columns += [placement.axis2 - x for x in tracks if 0 < placement.axis2 - x < width]
     nets = mirror_nets(specs, pairs)
     routing = route.route(drawing, fixed, columns, ROWS, mirror_nets=nets, axis2=placement.axis2,
-                          det_limit=hints.get("route_limit", 1.0), log=log)
-    log(f"route {cell}: {routing.status} in {routing.attempts} attempts, {routing.wire_nm} nm of wire, {routing.vias} vias, "
-        f"{routing.wall_s:.2f} s wall, {routing.det_time:.2f} deterministic")
+                          det_limit=hints.get("route_limit", 5.0), pins=pins, track_pitch=TRACK,
+                          order=hints.get("route_order", []), log=log)
+    log(f"route {cell}: {len(routing.solves)} groups, all {routing.status}, {routing.wire_nm} nm of wire, "
+        f"{routing.vias} vias, {routing.wall_s:.2f} s wall, {routing.det_time:.2f} deterministic")
+    for pin, (x, y) in sorted(routing.access.items()):
+        log(f"route {cell}: access to {pin} at ({x}, {y})")
 
     shapes = _dedupe(drawing.shapes + fixed + routing.shapes)
     return Result(cell, width, placement, routing, shapes, ports)

@@ -1,5 +1,7 @@
 """LEF abstract writer"""
 
+import klayout.db as db
+
 from . import template
 
 USE = {"VDD": "POWER", "VSS": "GROUND", "VRFN": "ANALOG", "VRFP": "ANALOG"}
@@ -11,10 +13,23 @@ def _um(value):
     return text if text != "-0" else "0"
 
 
+def _slabs(boxes):
+    """Merge boxes and cut the result into horizontal slabs, so that overlapping wires become few rectangles."""
+    region = db.Region()
+    for x0, y0, x1, y1 in boxes:
+        region.insert(db.Box(x0, y0, x1, y1))
+    slabs = set()
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            slabs.add((box.left, box.bottom, box.right, box.top))
+    return sorted(slabs)
+
+
 def _rects(boxes):
     lines = []
     for layer in ("Metal1", "Metal2"):
-        chosen = sorted({(b.x0, b.y0, b.x1, b.y1) for b in boxes if b.layer.startswith(layer + ".")})
+        chosen = _slabs({(b.x0, b.y0, b.x1, b.y1) for b in boxes if b.layer.startswith(layer + ".")})
         if chosen:
             lines.append(f"      LAYER {layer} ;")
             lines.extend(f"        RECT {_um(x0)} {_um(y0)} {_um(x1)} {_um(y1)} ;" for x0, y0, x1, y1 in chosen)

@@ -1,5 +1,6 @@
 """Grid router"""
 
+import heapq
 import time
 from dataclasses import dataclass
 
@@ -14,8 +15,24 @@ VIA = 190
 VIA_SPACE = 220
 VIA_PAD = 290
 VIA_COST = 400
-REACH = 500
+# Half the widest space that relates two elements, rounded up
+PAIR_REACH = 115
 BUCKET = 200
+
+# Grid steps kept around the seed route for the exact model
+CORRIDOR = 1
+
+# Negotiated seeds: the cost of a node that another seed holds, per round, and the cost that a
+# node shared at the end of a round adds for good
+SHARE_COST = 200
+HISTORY_COST = 100
+NEGOTIATION_ROUNDS = 30
+
+# Access pads cost their distance from the channel's middle, to leave the device rows free
+PAD_ROW = 1850
+
+# Stands for Metal2 and Via1 that the block router will put on a pin's access point
+KEEPOUT = "<access keep-out>"
 
 
 class RoutingError(RuntimeError):
@@ -26,11 +43,22 @@ class RoutingError(RuntimeError):
 
 @dataclass
 class Element:
-    kind: str              # "edge" or "via"
+    kind: str              # "edge", "via" or "pad"
     a: tuple               # node (layer, column, row)
     b: tuple
     shapes: tuple          # Box list it draws
     cost: int
+    keepout: tuple = ()    # shapes that no net may come near, for a pad
+
+
+@dataclass
+class Solve:
+    group: tuple
+    status: str
+    wall_s: float
+    det_time: float
+    wire_nm: int
+    vias: int
 
 
 @dataclass
@@ -41,7 +69,8 @@ class Routing:
     det_time: float
     wire_nm: int
     vias: int
-    attempts: int
+    solves: list
+    access: dict
 
 
 def _gap(first, second):
@@ -55,7 +84,11 @@ def _layer_of(box):
     return box.layer.split(".")[0]
 
 
-def _elements(columns, rows):
+def _square(layer, x, y, size, net=None):
+    return Box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2, net)
+
+
+def _elements(columns, rows, track_pitch):
     elements = []
     for layer in LAYERS:
         half = WIRE[layer] // 2
@@ -69,13 +102,20 @@ def _elements(columns, rows):
                 y0, y1 = rows[row], rows[row + 1]
                 box = Box(f"{layer}.drawing", x - half, y0 - half, x + half, y1 + half)
                 elements.append(Element("edge", (layer, column, row), (layer, column, row + 1), (box,), y1 - y0))
-    pad = VIA_PAD // 2
     for column, x in enumerate(columns):
         for row, y in enumerate(rows):
-            shapes = (Box("Via1.drawing", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2),
-                      Box("Metal1.drawing", x - pad, y - pad, x + pad, y + pad),
-                      Box("Metal2.drawing", x - pad, y - pad, x + pad, y + pad))
+            shapes = (_square("Via1.drawing", x, y, VIA), _square("Metal1.drawing", x, y, VIA_PAD),
+                      _square("Metal2.drawing", x, y, VIA_PAD))
             elements.append(Element("via", ("Metal1", column, row), ("Metal2", column, row), shapes, VIA_COST))
+
+    # Access pads sit on the Metal2 tracks and keep Metal2 and vias away
+    for column, x in enumerate(columns):
+        if track_pitch and x % track_pitch == 0:
+            for row, y in enumerate(rows):
+                node = ("Metal1", column, row)
+                keepout = (_square("Via1.drawing", x, y, VIA, KEEPOUT), _square("Metal2.drawing", x, y, VIA_PAD, KEEPOUT))
+                cost = abs(y - PAD_ROW) // 2
+                elements.append(Element("pad", node, node, (_square("Metal1.drawing", x, y, VIA_PAD),), cost, keepout))
     return elements
 
 
@@ -95,13 +135,27 @@ def _gap_box(first, second):
     return Box(first.layer, x0, y0, x1, y1)
 
 
+def _gap_of(first, second):
+    """The gap between two shapes of one net: its area, and for a diagonal gap the two
+    corners that face across it, each with the direction towards the other shape."""
+    area = _gap_box(first, second)
+    dx, dy = _gap(first, second)
+    if not (dx and dy):
+        return area, ()
+    right = 1 if second.x0 >= first.x1 else -1
+    up = 1 if second.y0 >= first.y1 else -1
+    corner_first = (first.x1 if right > 0 else first.x0, first.y1 if up > 0 else first.y0, right, up)
+    corner_second = (second.x0 if right > 0 else second.x1, second.y0 if up > 0 else second.y1, -right, -up)
+    return area, (corner_first, corner_second)
+
+
 def _covers(box, area):
     return box.layer == area.layer and box.x0 <= area.x0 and box.y0 <= area.y0 and \
         box.x1 >= area.x1 and box.y1 >= area.y1
 
 
 def _clash(a, b):
-    """How two shapes on one layer relate: None (far or other layers), 'touch', or 'near'."""
+    """How two shapes on one layer relate: None (far or other layers), 'touch', 'near' or 'via'."""
     if a.layer != b.layer:
         return None
     dx, dy = _gap(a, b)
@@ -115,20 +169,32 @@ def _clash(a, b):
     return None
 
 
+def _bounds(shapes, reach):
+    return (min(s.x0 for s in shapes) - reach, max(s.x1 for s in shapes) + reach,
+            min(s.y0 for s in shapes) - reach, max(s.y1 for s in shapes) + reach)
+
+
 class _Grid:
     """Elements of the routing grid and their precomputed interactions."""
 
-    def __init__(self, columns, rows):
+    def __init__(self, columns, rows, track_pitch=0):
         self.columns = columns
         self.rows = rows
-        self.elements = _elements(columns, rows)
-        self.bounds = [(min(s.x0 for s in e.shapes) - REACH, max(s.x1 for s in e.shapes) + REACH,
-                        min(s.y0 for s in e.shapes) - REACH, max(s.y1 for s in e.shapes) + REACH)
-                       for e in self.elements]
+        self.elements = _elements(columns, rows, track_pitch)
+        self.bounds = [_bounds(e.shapes + e.keepout, PAIR_REACH) for e in self.elements]
         self.other_net = []      # pairs that different nets may not both use
         self.via_pairs = []      # vias too close for any nets
-        self.gaps = []           # (first, second, areas): one net needs a bridge to use both
+        self.keepouts = []       # (pad, element): no net may use the element beside a used pad
+        self.gaps = []           # (first, second, gaps): one net must close each gap to use both
         self.cache = {}
+        self.mirrored = {}
+        self.columns_mirror = None
+        self.links = {}
+        for position, element in enumerate(self.elements):
+            if element.kind != "pad":
+                self.links.setdefault(element.a, []).append((element.b, position))
+                self.links.setdefault(element.b, []).append((element.a, position))
+        self.pads = {element.a: position for position, element in enumerate(self.elements) if element.kind == "pad"}
         self._index()
         order = sorted(range(len(self.elements)), key=lambda p: self.bounds[p][0])
         for index, first in enumerate(order):
@@ -138,6 +204,14 @@ class _Grid:
                 if self.bounds[second][2] > self.bounds[first][3] or self.bounds[first][2] > self.bounds[second][3]:
                     continue
                 self._relate(first, second)
+                self._guard(first, second)
+                self._guard(second, first)
+
+        # Note the elements that each element excludes for any other group
+        self.conflicts = [{position} for position in range(len(self.elements))]
+        for first, second in self.other_net + self.via_pairs + self.keepouts:
+            self.conflicts[first].add(second)
+            self.conflicts[second].add(first)
 
     def _relate(self, first, second):
         conflict = False
@@ -151,11 +225,21 @@ class _Grid:
                 if kind in ("touch", "near"):
                     conflict = True
                 if kind == "near":
-                    gap_areas.append(_gap_box(a, b))
+                    gap_areas.append(_gap_of(a, b))
         if conflict:
             self.other_net.append((first, second))
         if gap_areas:
             self.gaps.append((first, second, gap_areas))
+
+    def _guard(self, pad, other):
+        if self.elements[pad].kind != "pad":
+            return
+        shapes = self.elements[other].keepout if self.elements[other].kind == "pad" else self.elements[other].shapes
+        for a in self.elements[pad].keepout:
+            for b in shapes:
+                if _clash(a, b):
+                    self.keepouts.append((pad, other))
+                    return
 
     def _index(self):
         self.buckets = {}
@@ -165,6 +249,32 @@ class _Grid:
                     for by in range(shape.y0 // BUCKET, shape.y1 // BUCKET + 1):
                         self.buckets.setdefault((bx, by), set()).add(position)
 
+    def near(self, box, reach):
+        """Elements with a shape within reach of box."""
+        found = set()
+        for bx in range((box.x0 - reach) // BUCKET, (box.x1 + reach) // BUCKET + 1):
+            for by in range((box.y0 - reach) // BUCKET, (box.y1 + reach) // BUCKET + 1):
+                found.update(self.buckets.get((bx, by), ()))
+        return found
+
+    def closers(self, gap):
+        """Elements that close a gap: a bridge over its area, or, for a diagonal gap, an
+        element that runs on past one of the facing corners, which leaves a plain inside corner."""
+        area, corners = gap
+        key = (area, corners)
+        if key in self.cache:
+            return self.cache[key]
+        found = set(self.bridges([area]))
+        for x, y, right, up in corners:
+            for position in self.buckets.get((x // BUCKET, y // BUCKET), ()):
+                for shape in self.elements[position].shapes:
+                    if shape.layer != area.layer or not (shape.x0 <= x <= shape.x1 and shape.y0 <= y <= shape.y1):
+                        continue
+                    if (shape.y1 > y if up > 0 else shape.y0 < y) or (shape.x1 > x if right > 0 else shape.x0 < x):
+                        found.add(position)
+        self.cache[key] = sorted(found)
+        return self.cache[key]
+
     def bridges(self, areas):
         """Elements whose shapes cover every gap area."""
         key = tuple(areas)
@@ -173,7 +283,8 @@ class _Grid:
         first = areas[0]
         candidates = self.buckets.get(((first.x0 + first.x1) // 2 // BUCKET, (first.y0 + first.y1) // 2 // BUCKET), ())
         found = sorted(position for position in candidates
-                       if all(any(_covers(shape, area) for shape in self.elements[position].shapes) for area in areas))
+                       if self.elements[position].kind != "pad"
+                       and all(any(_covers(shape, area) for shape in self.elements[position].shapes) for area in areas))
         self.cache[key] = found
         return found
 
@@ -206,76 +317,215 @@ def _mirror_map(grid, axis2):
     return mirrored
 
 
-def _prune(grid, positions, terminals):
-    """Drop dead-end elements, which a feasible but not optimal solve can leave, and parts
-    that reach no terminal."""
-    anchors = set()
-    for terminal in terminals:
-        anchors.update(_terminal_nodes(grid, terminal.shape))
-    kept = list(positions)
-    while True:
-        degree = {}
-        for position in kept:
+def _allowed(grid, obstacles, nets, pins):
+    """Which net may use which element, and the gaps each use must bridge to fixed metal."""
+    blocked = {}
+    needs = {}
+    reach = max(max(SPACE.values()), VIA_SPACE)
+    for box in obstacles:
+        for position in grid.near(box, reach):
             element = grid.elements[position]
-            for node in (element.a, element.b):
-                degree[node] = degree.get(node, 0) + 1
-        loose = [position for position in kept
-                 if any(degree[node] == 1 and node not in anchors
-                        for node in (grid.elements[position].a, grid.elements[position].b))]
-        if not loose:
-            break
-        kept = [position for position in kept if position not in loose]
+            shapes = element.shapes + element.keepout if box.net == KEEPOUT else element.shapes
+            for shape in shapes:
+                kind = _clash(shape, box)
+                if kind is None:
+                    continue
+                forbidden = blocked.setdefault(position, set())
+                if kind == "via" or box.net == KEEPOUT:
+                    forbidden.update(nets)
+                else:
+                    forbidden.update(net for net in nets if net != box.net)
+                    if kind == "near" and box.net in nets:
+                        needs.setdefault((box.net, position), []).append(_gap_of(shape, box))
 
-    # Keep only the parts that touch a terminal
-    links = {}
-    for position in kept:
-        element = grid.elements[position]
-        links.setdefault(element.a, []).append((element.b, position))
-        links.setdefault(element.b, []).append((element.a, position))
-    reached = set()
-    stack = [node for node in anchors if node in links]
-    seen = set(stack)
-    while stack:
-        node = stack.pop()
-        for other, position in links[node]:
-            reached.add(position)
-            if other not in seen:
-                seen.add(other)
-                stack.append(other)
-    return sorted(position for position in kept if position in reached)
+            # A pad may not sit under any Metal2 or beside any via, its own net's included
+            if element.kind == "pad" and box.layer in ("Metal2.drawing", "Via1.drawing"):
+                if any(_clash(shape, box) for shape in element.keepout):
+                    blocked.setdefault(position, set()).update(nets)
+    allowed = []
+    for position, element in enumerate(grid.elements):
+        for net in nets:
+            if net in blocked.get(position, ()):
+                continue
+            if element.kind == "pad" and net not in pins:
+                continue
+            allowed.append((net, position))
+    return allowed, needs
 
 
-def _solve(cell, grid, terminals, obstacles, nets, mirror_nets, mirrored, det_limit, seed):
-    """Route nets together, with obstacles (Box with a net) as fixed metal and vias."""
+def _mirror_columns(grid, axis2):
+    index = {value: position for position, value in enumerate(grid.columns)}
+    return {position: index.get(axis2 - value) for position, value in enumerate(grid.columns)}
+
+
+def _seed(grid, starts, targets, usable):
+    """Grow a tree from starts over usable elements (position to cost), joining the nearest
+    remaining target by its cheapest path each time. A target maps each of its nodes to the
+    extra cost and the pad of ending there. Returns the tree's nodes and elements, or None if a
+    target is cut off."""
+    tree = set(starts)
+    chosen = set()
+    remaining = list(range(len(targets)))
+    while remaining:
+        joined = [index for index in remaining
+                  if all(pad is None for _, pad in targets[index].values()) and tree & set(targets[index])]
+        if joined:
+            for index in joined:
+                tree |= set(targets[index])
+                remaining.remove(index)
+            continue
+        goals = {}
+        for index in remaining:
+            for node, (extra, pad) in targets[index].items():
+                goals.setdefault(node, []).append((extra, index, pad))
+        distance = {node: 0 for node in tree}
+        previous = {}
+        heap = [(0, node) for node in sorted(tree)]
+        reached = None
+        while heap:
+            cost, node = heapq.heappop(heap)
+            if node[0] == "goal":
+                reached = node
+                break
+            if cost > distance[node]:
+                continue
+            for extra, index, pad in goals.get(node, ()):
+                goal = ("goal", index, node, -1 if pad is None else pad)
+                if cost + extra < distance.get(goal, cost + extra + 1):
+                    distance[goal] = cost + extra
+                    previous[goal] = (node, None)
+                    heapq.heappush(heap, (cost + extra, goal))
+            for other, position in grid.links.get(node, ()):
+                if position not in usable:
+                    continue
+                total = cost + usable[position]
+                if total < distance.get(other, total + 1):
+                    distance[other] = total
+                    previous[other] = (node, position)
+                    heapq.heappush(heap, (total, other))
+        if reached is None:
+            return None
+        _, index, node, pad = reached
+        if pad >= 0:
+            chosen.add(pad)
+        while node not in tree:
+            tree.add(node)
+            node, position = previous[node]
+            chosen.add(position)
+        if pad < 0:
+            tree |= set(targets[index])
+        remaining.remove(index)
+    return tree, chosen
+
+
+def _corridor(grid, nodes, steps):
+    """Nodes within steps grid links of nodes."""
+    kept = set(nodes)
+    frontier = set(nodes)
+    for _ in range(steps):
+        frontier = {other for node in frontier for other, _ in grid.links.get(node, ())} - kept
+        kept |= frontier
+    return kept
+
+
+def _twin_node(grid, node):
+    column = grid.columns_mirror.get(node[1]) if grid.columns_mirror else None
+    return None if column is None else (node[0], column, node[2])
+
+
+def _group_seed(cell, grid, terminals, allowed, group, pins, costs):
+    """A cheap route for a group that ignores its own spacing rules: the nodes it passes, and
+    the elements it uses, the mirror images included for a pair."""
+    nets = sorted(group)
+    lead = nets[0]
+    usable = {position: costs[position] for net, position in allowed if net == lead}
+    if len(nets) == 2:
+        partner = {position for net, position in allowed if net == nets[1]}
+        usable = {position: cost for position, cost in usable.items() if grid.mirrored.get(position) in partner}
+
+    # Join the lead net's terminals, then reach a free track for each pin
+    groups = [set(_terminal_nodes(grid, t.shape)) for t in terminals[lead]]
+    targets = [{node: (0, None) for node in group} for group in groups[1:]]
+    for net in nets:
+        if net in pins:
+            pads = {}
+            for node, position in grid.pads.items():
+                if (net, position) not in allowed:
+                    continue
+                if net == lead:
+                    pads[node] = (costs[position], position)
+                elif _twin_node(grid, node):
+                    pads[_twin_node(grid, node)] = (costs[position], position)
+            targets.append(pads)
+    found = _seed(grid, groups[0], targets, usable)
+    if found is None:
+        raise RoutingError(f"{cell}: group {'/'.join(nets)}: status INFEASIBLE, a terminal or pin track is cut off",
+                           "INFEASIBLE")
+    nodes, chosen = found
+    if len(nets) == 2:
+        nodes |= set(filter(None, (_twin_node(grid, node) for node in nodes)))
+        chosen |= {grid.mirrored[position] for position in chosen
+                   if grid.elements[position].kind != "pad" and grid.mirrored.get(position) is not None}
+    for net in nets:
+        for terminal in terminals[net]:
+            nodes |= set(_terminal_nodes(grid, terminal.shape))
+    return nodes, chosen
+
+
+def _negotiate(cell, grid, terminals, obstacles, groups, pins, rounds, log=None):
+    """Seed every group so that no seed uses an element that another seed's elements exclude, by
+    negotiated congestion: contested elements grow dearer each round."""
+    allowed = {group: _allowed(grid, obstacles, sorted(group), pins)[0] for group in groups}
+    base = [element.cost for element in grid.elements]
+    history = {}
+    seeds = {}
+    blocked = {}
+    for round_ in range(1, rounds + 1):
+        for group in groups:
+            taken = {}
+            for other in groups:
+                if other != group and other in blocked:
+                    for position in blocked[other]:
+                        taken[position] = taken.get(position, 0) + 1
+            costs = [base[position] + SHARE_COST * round_ * taken.get(position, 0) + history.get(position, 0)
+                     for position in range(len(base))]
+            seeds[group] = _group_seed(cell, grid, terminals, allowed[group], group, pins, costs)
+            blocked[group] = set().union(*(grid.conflicts[position] for position in seeds[group][1]))
+
+        # Find elements that one seed uses and another excludes
+        contested = set()
+        for group in groups:
+            for other in groups:
+                if other != group:
+                    contested |= seeds[group][1] & blocked[other]
+        if log:
+            log(f"route {cell}: negotiation round {round_}: {len(contested)} contested elements")
+        if not contested:
+            return seeds, blocked
+        for position in contested:
+            history[position] = history.get(position, 0) + HISTORY_COST
+    raise RoutingError(f"{cell}: the seed routes still contest {len(contested)} elements after {rounds} rounds",
+                       "INFEASIBLE")
+
+
+def _solve(cell, grid, terminals, obstacles, group, mirror_nets, mirrored, det_limit, seed, pins=(), window=None):
+    """Route the nets of one group at their least wire cost, around obstacles (Box with a net)."""
     started = time.time()
     elements = grid.elements
-    nets = sorted(nets)
+    nets = sorted(group)
     model = cp_model.CpModel()
+    allowed, needs = _allowed(grid, obstacles, nets, pins)
+    for index, terminal in ((i, t) for net in nets for i, t in enumerate(terminals[net])):
+        if not _terminal_nodes(grid, terminal.shape):
+            raise RoutingError(f"{cell}: terminal {index} of net {terminal.net} ({terminal.shape}) meets no grid node",
+                               "MODEL_INVALID")
+    use = {key: model.NewBoolVar("") for key in allowed if window is None or key[1] in window}
 
-    # Allow each net only the elements that no obstacle forbids
-    use = {}
-    for position, element in enumerate(elements):
-        x0, x1, y0, y1 = grid.bounds[position]
-        forbidden = set()
-        needs = {}
-        for box in obstacles:
-            if box.x1 < x0 or box.x0 > x1 or box.y1 < y0 or box.y0 > y1:
-                continue
-            for shape in element.shapes:
-                kind = _clash(shape, box)
-                if kind == "via":
-                    forbidden.update(nets)
-                elif kind in ("touch", "near"):
-                    forbidden.update(net for net in nets if net != box.net)
-                if kind == "near" and box.net in nets:
-                    needs.setdefault(box.net, []).append(_gap_box(shape, box))
-        for net in nets:
-            if net not in forbidden:
-                use[(net, position)] = model.NewBoolVar("")
-        for net, areas in needs.items():
-            if (net, position) in use:
-                bridges = [b for b in grid.bridges(areas) if b != position]
-                options = [use[(net, b)] for b in bridges if (net, b) in use]
+    # Bridge every gap to fixed metal of the same net
+    for (net, position), gaps in needs.items():
+        if (net, position) in use:
+            for gap in gaps:
+                options = [use[(net, b)] for b in grid.closers(gap) if b != position and (net, b) in use]
                 if options:
                     model.Add(sum(options) >= 1).OnlyEnforceIf(use[(net, position)])
                 else:
@@ -288,30 +538,35 @@ def _solve(cell, grid, terminals, obstacles, nets, mirror_nets, mirrored, det_li
             occupied[position] = model.NewBoolVar("")
             model.Add(sum(owners) == occupied[position])
 
-    # Keep nets apart, vias apart, and one net's gaps bridged
-    for first, second in grid.other_net if len(nets) > 1 else ():
-        if first in occupied and second in occupied:
-            for net in nets:
-                if (net, first) in use:
-                    model.Add(use[(net, first)] + occupied[second] - use.get((net, second), 0) <= 1)
-                if (net, second) in use:
-                    model.Add(use[(net, second)] + occupied[first] - use.get((net, first), 0) <= 1)
+    # Keep nets apart, vias apart, pads clear, and one net's gaps bridged
+    if len(nets) > 1:
+        for first, second in grid.other_net:
+            if first in occupied and second in occupied:
+                for net in nets:
+                    if (net, first) in use:
+                        model.Add(use[(net, first)] + occupied[second] - use.get((net, second), 0) <= 1)
+                    if (net, second) in use:
+                        model.Add(use[(net, second)] + occupied[first] - use.get((net, first), 0) <= 1)
     for first, second in grid.via_pairs:
         if first in occupied and second in occupied:
             model.Add(occupied[first] + occupied[second] <= 1)
-    for first, second, areas in grid.gaps:
+    for pad, other in grid.keepouts:
+        if pad in occupied and other in occupied:
+            model.Add(occupied[pad] + occupied[other] <= 1)
+    for first, second, gaps in grid.gaps:
         for net in nets:
             if (net, first) in use and (net, second) in use:
-                bridges = [use[(net, b)] for b in grid.bridges(areas) if (net, b) in use]
-                model.Add(use[(net, first)] + use[(net, second)] - sum(bridges) <= 1)
+                for gap in gaps:
+                    options = [use[(net, b)] for b in grid.closers(gap) if (net, b) in use]
+                    model.Add(use[(net, first)] + use[(net, second)] - sum(options) <= 1)
 
-    # Mirror the nets of each differential pair about the axis
+    # Mirror the nets of each differential pair about the axis, pads aside
     for left, right in mirror_nets:
         if left not in nets or right not in nets:
             continue
         for net, other in ((left, right), (right, left)):
             for position in range(len(elements)):
-                if (net, position) not in use:
+                if (net, position) not in use or elements[position].kind == "pad":
                     continue
                 twin = mirrored.get(position) if mirrored else None
                 if twin is None or (other, twin) not in use:
@@ -319,127 +574,149 @@ def _solve(cell, grid, terminals, obstacles, nets, mirror_nets, mirrored, det_li
                 else:
                     model.Add(use[(net, position)] == use[(other, twin)])
 
-    # Connect each net's terminals by a flow from its first terminal
+    # Connect every terminal, and the access pad of a pin, to the first terminal
     cost = []
     for net in nets:
-        group = terminals[net]
-        capacity = len(group) - 1
-        balance = {}
         arcs = []
         for position, element in enumerate(elements):
             if (net, position) not in use:
                 continue
-            carried = []
-            for tail, head in ((element.a, element.b), (element.b, element.a)):
-                flow = model.NewIntVar(0, capacity, "")
-                model.Add(flow <= capacity * use[(net, position)])
-                arcs.append((tail, head, flow))
-                carried.append(flow)
-            model.Add(sum(carried) >= use[(net, position)])
+            if element.kind == "pad":
+                arcs.append((element.a, ("A", net), position))
+            else:
+                arcs.append((element.a, element.b, position))
+                arcs.append((element.b, element.a, position))
             cost.append(element.cost * use[(net, position)])
-        for index, terminal in enumerate(group):
+        for index, terminal in enumerate(terminals[net]):
             nodes = _terminal_nodes(grid, terminal.shape)
             if not nodes:
                 raise RoutingError(f"{cell}: terminal {index} of net {net} ({terminal.shape}) meets no grid node",
                                    "MODEL_INVALID")
             for node in nodes:
-                for tail, head in ((("T", net, index), node), (node, ("T", net, index))):
-                    arcs.append((tail, head, model.NewIntVar(0, capacity, "")))
-        for tail, head, flow in arcs:
-            balance.setdefault(tail, []).append(-flow)
-            balance.setdefault(head, []).append(flow)
-        for node, flows in balance.items():
-            if node == ("T", net, 0):
-                model.Add(sum(flows) == -capacity)
-            elif node[0] == "T":
-                model.Add(sum(flows) == 1)
-            else:
-                model.Add(sum(flows) == 0)
+                arcs.append((("T", net, index), node, None))
+                arcs.append((node, ("T", net, index), None))
+        sinks = [("T", net, index) for index in range(1, len(terminals[net]))]
+        if net in pins:
+            pads = [use[(net, position)] for position, element in enumerate(elements)
+                    if element.kind == "pad" and (net, position) in use]
+            if not pads:
+                raise RoutingError(f"{cell}: pin {net} has no free access point on the track grid", "INFEASIBLE")
+            model.Add(sum(pads) == 1)
+            sinks.append(("A", net))
+        root = ("T", net, 0)
+        for sink in sinks:
+            flows = {}
+            balance = {}
+            for tail, head, position in arcs:
+                if head == root or tail == sink or (head[0] == "A" and sink[0] != "A"):
+                    continue
+                flow = model.NewBoolVar("")
+                if position is not None:
+                    flows.setdefault(position, []).append(flow)
+                balance.setdefault(tail, []).append(-flow)
+                balance.setdefault(head, []).append(flow)
+            for position, carried in flows.items():
+                model.Add(sum(carried) <= use[(net, position)])
+            for node, terms in balance.items():
+                model.Add(sum(terms) == (-1 if node == root else 1 if node == sink else 0))
 
     model.Minimize(sum(cost))
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = seed
     solver.parameters.max_deterministic_time = det_limit
+    solver.parameters.linearization_level = 2
+    solver.parameters.symmetry_level = 0
+    solver.parameters.cp_model_probing_level = 1
     status = solver.Solve(model)
     name = solver.StatusName(status)
-    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise RoutingError(f"{cell}: router status {name} for {', '.join(nets)}", name)
-
-    chosen = {}
-    for (net, position), variable in use.items():
-        if solver.Value(variable):
-            chosen.setdefault(net, []).append(position)
+    if status != cp_model.OPTIMAL:
+        raise RoutingError(f"{cell}: group {'/'.join(nets)}: status {name} after {solver.deterministic_time:.2f} "
+                           f"of {det_limit:.2f} deterministic time", name)
 
     shapes = []
+    access = {}
     wire = vias = 0
-    for net in nets:
-        kept = _prune(grid, chosen.get(net, []), terminals[net])
-        for position in kept:
-            element = elements[position]
-            shapes += [Box(box.layer, box.x0, box.y0, box.x1, box.y1, net) for box in element.shapes]
-            if element.kind == "via":
-                vias += 1
-            else:
-                wire += element.cost
-    return Routing(shapes, name, time.time() - started, solver.deterministic_time, wire, vias, 1)
+    for (net, position), variable in sorted(use.items()):
+        if not solver.Value(variable):
+            continue
+        element = elements[position]
+        shapes += [Box(box.layer, box.x0, box.y0, box.x1, box.y1, net) for box in element.shapes]
+        if element.kind == "pad":
+            access[net] = (grid.columns[element.a[1]], grid.rows[element.a[2]])
+            shapes += list(element.keepout)
+        elif element.kind == "via":
+            vias += 1
+        else:
+            wire += element.cost
+    wall = time.time() - started
+    return shapes, access, Solve(tuple(nets), name, wall, solver.deterministic_time, wire, vias)
 
 
-def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=10.0, seed=1,
-          supplies=("VDD", "VSS"), attempts=12, log=None):
+def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5.0, seed=1,
+          supplies=("VDD", "VSS"), pins=(), track_pitch=480, order=(), log=None):
     """Route every net of drawing.terminals on a Metal1/Metal2 grid, one net group at a time.
 
     fixed: shapes already drawn (rails, straps, strips, pads) as Box with a net.
     A group is a net alone, or the two nets of a differential pair, routed as mirror images.
-    When a group finds no route, it moves to the front of the order and routing starts again,
-    at most attempts times.
+    pins: nets that need an access pad on a Metal1 node whose x is a multiple of track_pitch.
+    order: nets to route first, in that order; mirror pairs follow, then nets that reach a strap,
+    then the rest, short before long.
+    Every group must be solved to optimality; any other status fails the routing.
     """
     started = time.time()
-    grid = _Grid(sorted(set(columns)), sorted(set(rows)))
+    grid = _Grid(sorted(set(columns)), sorted(set(rows)), track_pitch)
     mirrored = _mirror_map(grid, axis2) if axis2 is not None else None
+    if axis2 is not None:
+        grid.mirrored = mirrored
+        grid.columns_mirror = _mirror_columns(grid, axis2)
+    pins = set(pins)
 
     terminals = {}
     for terminal in drawing.terminals:
         terminals.setdefault(terminal.net, []).append(terminal)
-    routed = sorted(net for net, group in terminals.items() if len(group) > 1 and net not in supplies)
+    routed = sorted(net for net, group in terminals.items()
+                    if (len(group) > 1 or net in pins) and net not in supplies)
     groups = [(left, right) for left, right in mirror_nets if left in routed and right in routed]
     grouped = {net for group in groups for net in group}
     groups += [(net,) for net in routed if net not in grouped]
     obstacles = [box for box in fixed if _layer_of(box) in LAYERS + ("Via1",) and box.net]
+    for net in routed:
+        for index, terminal in enumerate(terminals[net]):
+            if not _terminal_nodes(grid, terminal.shape):
+                raise RoutingError(f"{drawing.cell}: terminal {index} of net {net} ({terminal.shape}) meets no grid node",
+                                   "MODEL_INVALID")
 
-    # Route long groups first, by the span of their terminals
-    def span(group):
+    # Route the named nets first, then mirror pairs, nets to a strap, and short nets before long ones
+    def rank(group):
+        named = [order.index(net) for net in group if net in order]
+        strap = any(t.kind == "strap" for t in drawing.terminals if t.net in group)
         xs = [x for t in drawing.terminals if t.net in group and t.kind != "strap" for x in (t.shape.x0, t.shape.x1)]
-        return -(max(xs) - min(xs)) if xs else 0
-    order = sorted(groups, key=lambda group: (span(group), group))
+        span = max(xs) - min(xs) if xs else 0
+        return (min(named) if named else len(order), -len(group), not strap, span, group)
+    groups.sort(key=rank)
 
-    det_total = 0.0
-    for attempt in range(attempts):
-        placed = list(obstacles)
-        shapes = []
-        statuses = []
-        wire = vias = 0
-        failed = None
-        for group in order:
-            try:
-                part = _solve(drawing.cell, grid, terminals, placed, set(group), mirror_nets, mirrored,
-                              det_limit, seed)
-            except RoutingError as error:
-                if error.status == "MODEL_INVALID":
-                    raise
-                failed = (group, error)
-                break
-            det_total += part.det_time
-            statuses.append(part.status)
-            placed += part.shapes
-            shapes += part.shapes
-            wire += part.wire_nm
-            vias += part.vias
-        if failed is None:
-            status = "OPTIMAL" if all(s == "OPTIMAL" for s in statuses) else "FEASIBLE"
-            return Routing(shapes, status, time.time() - started, det_total, wire, vias, attempt + 1)
-        group, error = failed
+    # Seed every group without clashes, then solve each group exactly in a corridor around its
+    # seed that stays off the nodes of the seeds still to come
+    seeds, blocked = _negotiate(drawing.cell, grid, terminals, obstacles, groups, pins, NEGOTIATION_ROUNDS, log)
+    shapes = []
+    solves = []
+    access = {}
+    for index, group in enumerate(groups):
+        later = set().union(*(blocked[other] for other in groups[index + 1:]))
+        kept = _corridor(grid, seeds[group][0], CORRIDOR)
+        if len(group) == 2:
+            kept |= set(filter(None, (_twin_node(grid, node) for node in kept)))
+        window = {position for position, element in enumerate(grid.elements)
+                  if element.a in kept and element.b in kept and position not in later}
+        drawn, pads, solve = _solve(drawing.cell, grid, terminals, obstacles, group, mirror_nets, mirrored,
+                                    det_limit, seed, pins, window)
         if log:
-            log(f"route {drawing.cell}: attempt {attempt + 1}: {error}")
-        order = [group] + [other for other in order if other != group]
-    raise RoutingError(f"{drawing.cell}: no route after {attempts} attempts; last: {failed[1]}", "INFEASIBLE")
+            log(f"route {drawing.cell}: {'/'.join(solve.group)}: {solve.status}, {solve.wall_s:.2f} s wall, "
+                f"{solve.det_time:.2f} deterministic, {solve.wire_nm} nm, {solve.vias} vias")
+        solves.append(solve)
+        access.update(pads)
+        obstacles += drawn
+        shapes += [box for box in drawn if box.net != KEEPOUT]
+    return Routing(shapes, "OPTIMAL", time.time() - started, sum(s.det_time for s in solves),
+                   sum(s.wire_nm for s in solves), sum(s.vias for s in solves), solves, access)

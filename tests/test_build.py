@@ -1,5 +1,6 @@
 """Repeatable cell build"""
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,3 +24,20 @@ def test_two_builds_are_identical(tmp_path):
             same = (tmp_path / view).read_bytes() == (ROOT / "build" / view).read_bytes()
             print(f"  {view}: {'identical' if same else 'differs'}")
             assert same
+
+
+def test_route_limit_reached_fails_the_build(tmp_path):
+    cells = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells" / "mcml_buf_1", cells / "mcml_buf_1")
+
+    # Give every routing model a limit that no group can be proven within
+    hints = cells / "mcml_buf_1" / "hints.toml"
+    hints.write_text(hints.read_text() + "\nroute_limit = 1e-9\n")
+    print("build mcml_buf_1 with route_limit = 1e-9")
+    result = subprocess.run([sys.executable, "-m", "fabcml", "build", "mcml_buf_1", "--cells", str(cells),
+                             "--out", str(tmp_path / "build")], cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr.strip())
+    assert result.returncode == 1
+    assert "mcml_buf_1: group" in result.stderr
+    assert "status UNKNOWN" in result.stderr or "status FEASIBLE" in result.stderr
+    assert not (tmp_path / "build" / "gds" / "mcml_buf_1.gds").exists()

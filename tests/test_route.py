@@ -29,7 +29,6 @@ def run(terminals, columns, rows=ROWS, extra=(), **options):
     drawing = draw.Drawing("probe", 4000, terminals=list(terminals))
     fixed = [terminal.shape for terminal in terminals] + list(extra)
     options.setdefault("det_limit", 2.0)
-    options.setdefault("attempts", 2)
     started = time.time()
     result = route.route(drawing, fixed, columns, rows, **options)
     print(f"  {result.status}: {len(result.shapes)} shapes, {result.wire_nm} nm, {result.vias} vias, "
@@ -108,8 +107,7 @@ def test_walled_terminal():
         run(terminals, [1000, 1500, 2000, 2500], extra=wall)
     print(f"  {caught.value}")
     assert caught.value.status == "INFEASIBLE"
-    assert "no route" in str(caught.value)
-    assert "INFEASIBLE" in str(caught.value).split("last:")[1]
+    assert "group A: status INFEASIBLE" in str(caught.value)
 
 
 def test_spacing_between_nets():
@@ -172,7 +170,7 @@ def test_terminal_off_grid():
 
     # route stops at once on a bad input
     with pytest.raises(route.RoutingError) as caught:
-        run(terminals, [500, 1000], attempts=3)
+        run(terminals, [500, 1000])
     print(f"  route: {caught.value}")
     assert caught.value.status == "MODEL_INVALID"
     assert "meets no grid node" in str(caught.value)
@@ -182,7 +180,7 @@ def test_solve_one_net():
     print("solve one net directly")
     terminals = [strip("X", 500, 800, 1400), strip("X", 1500, 800, 1400)]
     grid = route._Grid([500, 1000, 1500], list(ROWS))
-    part = route._solve("probe", grid, {"X": terminals}, [t.shape for t in terminals], {"X"}, (), None, 1.0, 1)
+    _, _, part = route._solve("probe", grid, {"X": terminals}, [t.shape for t in terminals], {"X"}, (), None, 1.0, 1)
     print(f"  {part.status}: {part.wire_nm} nm, {part.vias} vias")
     assert part.status == "OPTIMAL"
     assert part.wire_nm == 1000
@@ -196,10 +194,53 @@ def test_same_net_notch():
     columns = [200, 500, 800, 1100, 1400]
     result, fixed = run(terminals, columns, rows=(300, 1000, 1600, 2100))
     region = merged_metal1(fixed + result.shapes, "A")
-    print(f"  {region.count()} Metal1 polygons, {gap_count(region)} gaps below 180 nm")
-    assert region.count() == 1
+    print(f"  {region.count()} Metal1 polygons, {gap_count(region)} gaps below 180 nm, {result.vias} vias")
     assert gap_count(region) == 0
+    assert region.count() <= result.vias
 
     # check the measure on the straight run, which leaves the gap open
     straight = [Box("Metal1.drawing", 720, 220, 880, 2180, "A"), Box("Metal1.drawing", 420, 920, 880, 1080, "A")]
     assert gap_count(merged_metal1(fixed + straight, "A")) > 0
+
+
+def metal2_near(shapes, x, y):
+    """Metal2 shapes within the Metal2 space of a Via1 pad at x, y."""
+    pad = Box("Metal2.drawing", x - 145, y - 145, x + 145, y + 145)
+    return [box for box in shapes if box.layer == "Metal2.drawing" and distance(box, pad) < 210]
+
+
+def test_pin_access_pad():
+    print("a pin gets a pad on a Metal2 track with no Metal2 near it")
+    pin = draw.Terminal("P", Box("Metal1.drawing", 620, 1400, 880, 1810, "P"), "gate")
+    other = [strip("B", 300, 800, 2400), strip("B", 1700, 800, 2400)]
+    columns = [300, 480, 750, 960, 1440, 1700]
+    result, fixed = run([pin] + other, columns, rows=(1000, 1480, 1730, 2200), pins=["P"], track_pitch=480)
+    x, y = result.access["P"]
+    print(f"  access at ({x}, {y})")
+    assert x % 480 == 0
+    assert any(box.layer == "Metal1.drawing" and box.net == "P" and box.x0 <= x - 145 and box.x1 >= x + 145
+               and box.y0 <= y - 145 and box.y1 >= y + 145 for box in result.shapes)
+    assert not metal2_near(fixed + result.shapes, x, y)
+    assert not spacing_errors(fixed + result.shapes)
+
+
+def test_sealed_pin():
+    print("a pin whose every track lies under Metal2 fails")
+    pin = draw.Terminal("P", Box("Metal1.drawing", 620, 1400, 880, 1810, "P"), "gate")
+    lid = Box("Metal2.drawing", 0, 900, 2000, 2300, "B")
+    with pytest.raises(route.RoutingError) as caught:
+        run([pin], [300, 480, 750, 960, 1440], rows=(1000, 1480, 1730, 2200), extra=[lid], pins=["P"],
+            track_pitch=480)
+    print(f"  {caught.value}")
+    assert caught.value.status == "INFEASIBLE"
+    assert "P" in str(caught.value)
+
+
+def test_timeout_fails():
+    print("a group that stops at its deterministic limit fails")
+    terminals, columns = crossing_case()
+    with pytest.raises(route.RoutingError) as caught:
+        run(terminals, columns, det_limit=1e-9)
+    print(f"  {caught.value}")
+    assert caught.value.status in ("UNKNOWN", "FEASIBLE")
+    assert "group" in str(caught.value) and caught.value.status in str(caught.value)

@@ -4,12 +4,12 @@
 .subckt mcml_buf_1 A A_N SLEEP VRFN VRFP Y Y_N VDD VSS
 
 * loads, triode, gate at VRFP
-XMLY Y VRFP VDD VDD sg13_lv_pmos w=1.2u l=0.3u ng=2
-XMLYN Y_N VRFP VDD VDD sg13_lv_pmos w=1.2u l=0.3u ng=2
+XMLY Y VRFP VDD VDD sg13_lv_pmos w=1.44u l=0.3u ng=2
+XMLYN Y_N VRFP VDD VDD sg13_lv_pmos w=1.44u l=0.3u ng=2
 
 * input pair; a finger of 0.96 um is the most that keeps pSD.j to both pSD edges
-XMA Y_N A TAIL VSS sg13_lv_nmos w=1.92u l=0.13u ng=2
-XMAN Y A_N TAIL VSS sg13_lv_nmos w=1.92u l=0.13u ng=2
+XMA Y_N A TAIL VSS sg13_lv_nmos w=3.84u l=0.13u ng=4
+XMAN Y A_N TAIL VSS sg13_lv_nmos w=3.84u l=0.13u ng=4
 
 * tail source, gate at VRFN
 XMT TAIL VRFN FOOT VSS sg13_lv_nmos w=1.92u l=1.3u ng=2
