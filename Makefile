@@ -11,7 +11,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 
 GROUPS := central
 
-.PHONY: all venv cells netcheck test pytest signoff $(GROUPS:%=signoff-%) clean
+.PHONY: all venv cells netcheck pinaccess sizing bench-route test pytest signoff $(GROUPS:%=signoff-%) clean
 .DELETE_ON_ERROR:
 
 # Require the kit
@@ -57,9 +57,25 @@ netcheck: | $(VENV_STAMP)
 	@echo "netcheck: gate connections in cells/*/*.spice"
 	$(PY) -m fabcml.netcheck $(SCHEMATICS)
 
-# Run the tests and the sign-off
+# Check pin access in OpenROAD
+pinaccess: $(LEF) | $(VENV_STAMP)
+	@echo "pinaccess: OpenROAD pin access on build/lef/*.lef"
+	$(PY) -m fabcml.pinaccess $(LEF) --workdir build/pinaccess
+
+# Run the sizing study
+sizing: | $(VENV_STAMP)
+	@echo "sizing: benches/sizing into build/sizing and doc/sizing_tables.rst"
+	$(PY) benches/sizing/study.py
+
+# Time the router on one core
+bench-route: | $(VENV_STAMP)
+	@echo "bench-route: routing time of each cell on one core"
+	$(PY) benches/route/bench.py
+
+# Run the tests, the pin access check and the sign-off
 test: all
 	@$(MAKE) --no-print-directory pytest
+	@$(MAKE) --no-print-directory pinaccess
 	@$(MAKE) --no-print-directory signoff
 
 pytest: | $(VENV_STAMP)
