@@ -441,7 +441,8 @@ def _group_seed(cell, grid, terminals, allowed, group, pins, costs):
     usable = {position: costs[position] for net, position in allowed if net == lead}
     if len(nets) == 2:
         partner = {position for net, position in allowed if net == nets[1]}
-        usable = {position: cost for position, cost in usable.items() if grid.mirrored.get(position) in partner}
+        usable = {position: cost + costs[grid.mirrored[position]] for position, cost in usable.items()
+                  if grid.mirrored.get(position) in partner}
 
     # Join the lead net's terminals, then reach a free track for each pin
     groups = [set(_terminal_nodes(grid, t.shape)) for t in terminals[lead]]

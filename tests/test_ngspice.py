@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from fabcml.ngspice import Deck, NgspiceError, check_range, parse_figures, run_decks, worst  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "ngspice"
-GOOD = CASES / "divider.log"
+GOOD = CASES / "divider.out"
 
 
 def read(name):
@@ -41,11 +41,11 @@ def test_missing_log(tmp_path, monkeypatch, script, words):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("empty.log", "empty"),
-    ("garbled_value.log", "no number"),
-    ("nan_value.log", "nan"),
-    ("extra_token.log", "malformed"),
-    ("duplicate_name.log", "given twice"),
+    ("empty.out", "empty"),
+    ("garbled_value.out", "no number"),
+    ("nan_value.out", "nan"),
+    ("extra_token.out", "malformed"),
+    ("duplicate_name.out", "given twice"),
 ])
 def test_bad_figures(case, words):
     with pytest.raises(NgspiceError, match=words) as caught:
@@ -60,8 +60,8 @@ def test_missing_figure():
 
 
 @pytest.mark.parametrize("case", [
-    "bad_expression.log", "measure_failed.log", "no_such_vector.log", "operating_point_failed.log",
-    "singular_matrix.log", "syntax_error.log", "timestep_too_small.log",
+    "bad_expression.out", "measure_failed.out", "no_such_vector.out", "operating_point_failed.out",
+    "singular_matrix.out", "syntax_error.out", "timestep_too_small.out",
 ])
 def test_failed_runs(case):
     with pytest.raises(NgspiceError, match="ngspice reported") as caught:

@@ -14,6 +14,7 @@ You need the following on the machine:
 - python3 (3.11) with its venv module
 - GNU make and patch (the sign-off plants its faults with patch)
 - ngspice, magic, netgen and klayout on PATH, which `signoff` uses
+- openroad on PATH and FLOW_HOME set to OpenROAD-flow-scripts' flow folder, for the pin access check
 - `signoff` on PATH
 
 `signoff` is the project's sign-off command. It is an external tool and is not part of this repository.
@@ -27,15 +28,18 @@ make
 make test
 ```
 
-`make` creates the Python environment in .venv, builds every cell and its views into build/, and checks every schematic for floating gates. The cells are built in parallel when you give make a job count with -j. `make test` runs pytest and then `signoff run` on every group.
+`make` creates the Python environment in .venv, builds every cell and its views into build/, and checks every schematic for floating gates. The cells are built in parallel when you give make a job count with -j. `make test` runs pytest, then OpenROAD's pin access on every cell's LEF, and then `signoff run` on every group.
 
 | Target | Action |
 | --- | --- |
 | all | default target, builds every cell into build/gds/ and build/lef/, then runs the floating-gate check on cells/*/*.spice |
 | venv | creates .venv and installs the packages that pyproject.toml lists |
 | pytest | runs the tests in tests/ |
+| pinaccess | places every built LEF in a small block next to kit cells and runs OpenROAD's pin_access under the tech LEF's tracks and under the platform's tracks; any pin without an access point (DRT-0073) fails |
 | signoff | runs `signoff run` on each group, one target per group (signoff-central) |
-| test | all, then pytest, then signoff |
+| test | all, then pytest, then pinaccess, then signoff |
+| sizing | reruns the sizing study's benches and writes doc/sizing_tables.rst (not part of test) |
+| bench-route | times the router of each cell on one core (not part of test) |
 | clean | removes build/ |
 
 Every build of a cell runs the independent checker, so a failing rule stops `make` with the cell's name. fabcml itself is not installed into .venv, so every command runs the fabcml/ of the folder it is started in. The environment in .venv is rebuilt when its python no longer starts, for example after you copy the project to another machine.
@@ -60,7 +64,7 @@ The configuration of each group is signoff/GROUP.toml. Today the only group is c
 
 ## Packages
 
-Every Python package comes from PyPI under its own name, and none is pinned. pyproject.toml lists the packages that fabcml imports today, and `make` installs only those into .venv.
+Every Python package comes from PyPI under its own name. pyproject.toml lists the packages that fabcml imports today, and `make` installs only those into .venv. klayout and ortools are pinned to one release each, because the committed LEF must equal the rebuilt one and a solver release may pick a different one of several equally short routes.
 
 | Package | Used for |
 | --- | --- |
@@ -74,6 +78,6 @@ The plan also names z3-solver, numpy, scipy, liberty-parser and jinja2. PyPI ser
 
 | Cell | Function | Width (um) | Height (um) | Area (um²) |
 | --- | --- | --- | --- | --- |
-| mcml_buf_1 | Y = A, Y_N = !A | 9.12 | 3.78 | 34.47 |
+| mcml_buf_1 | Y = A, Y_N = !A | 11.04 | 3.78 | 41.73 |
 
-For comparison, the kit's sg13g2_buf_1 is 1.92 um wide (7.26 um²), so mcml_buf_1 takes 4.75 times its area. The MCML cell holds eight transistors, two of them long loads and one a 1.3 um tail, and its own sleep inverter and footer. The figures come from `make` (build/lef/mcml_buf_1.lef).
+For comparison, the kit's sg13g2_buf_1 is 1.92 um wide (7.26 um²), so mcml_buf_1 takes 5.75 times its area. The MCML cell holds eight transistors, two of them long loads and one a 1.3 um tail, and its own sleep inverter and footer. Its input pair is 3.84 um wide in four fingers, the width that the sizing study (doc/sizing.rst) needs for a gain of 1.5. The figures come from `make` (build/lef/mcml_buf_1.lef).
