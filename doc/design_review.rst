@@ -93,8 +93,8 @@ F5    T1      serious   Wide Metal2 of a supply via stack on a rail needs 0.24 u
                         to a strap, T1 gave 0.21                                     (tests/test_template.py, test_strap_clearance)
 F6    B1      serious   The SLEEP buffer tree shares nets with every MCML cell       B1 now exempts SLEEP, the converters' CMOS pins and the
                                                                                      supplies, and bounds each MCML net's load
-F7    R3      minor     tocmos has no Metal1 on VRFP; Metal2 of a signal over its    R3 now exempts a strap-only bias port; pin access is to be
-                        own pin blocks access                                        checked with the routed block (open)
+F7    R3      minor     tocmos has no Metal1 on VRFP; Metal2 of a signal over its    R3 now exempts a strap-only bias port. Pin access is
+                        own pin blocks access                                        closed by R5 and ``make pinaccess`` (see H1 to H14)
 F8    C3      minor     "200 cells" is no unit of load                               C3 now counts unit tails
 F9    V1      minor     X on any equal pair is too pessimistic                       V1 now follows X state by state
 F10   C2      minor     A shared VDD puts the bias current into the ratio            C2 now measures at the cell's own VDD pin
@@ -118,3 +118,51 @@ B3    serious   The sizing probe gives a gain of 1.39 (tt) and 1.34 (ss) with   
                 the drawn 1.92 um pair (1.40 and 1.36 at 2 um), under the 1.5     signoff/pending (central:spec:mcml_buf_1.*)
                 limit. A 4 um pair gives 1.69 and 1.64
 ====  ========  ================================================================  ==============================================================
+
+Review of the router change
+---------------------------
+
+The router change (R1, R2, R4 and R5 of doc/plan_changes.rst) was put to a
+fresh reviewer that saw only the plan, the change and the issue that asked for
+it. It worked cases by reasoning and arithmetic, and read the kit's tech LEF,
+the platform's make_tracks.tcl and OpenROAD's pin access source. It found the
+faults below. Where the status says covered, the named test or check was run
+on mcml_buf_1 at 23 sites and passed.
+
+====  ========  ==============================================================  ==============================================================
+ID    Severity  Failing case                                                    What became of it
+====  ========  ==============================================================  ==============================================================
+H1    serious   OpenROAD also wants a clean 0.6 um Metal2 stub from the via in  Open in the router, which reserves only the pad's box. Every
+                one direction; a pad hemmed by straps and wires on all four     built LEF goes through ``make pinaccess``, which fails on any
+                sides meets R5 and still has no access                          DRT-0073; mcml_buf_1 passes under both track sets
+H2    serious   An earlier group may seal a later group's pad track             Covered: an earlier group's corridor leaves out every element
+                                                                                that a later seed's elements exclude, pads' keep-outs
+                                                                                included. Corridors are not widened on failure, because the
+                                                                                issue asks an infeasible model to fail the build
+H3    serious   A pair's two seeds could differ and leave no mirror route       Already so: a pair is seeded as one search over mirror-
+                                                                                compatible elements. Its cost now sums both sides
+H4    serious   The mirror of a track is a track only if the axis is on a       Not a fault as built: pads sit only on true tracks. The
+                multiple of 0.24 um                                             mirrored columns carry the partner's stub, never a pad
+H5    serious   The 19-site buffer has no routing with every pin padded         Covered by the sizing study's redraw: the placer's least
+                                                                                width for the new pair is 23 sites and routes. A cell whose
+                                                                                least width does not route fails its build; a hint for
+                                                                                spare sites is open
+H6    serious   Pairs that cross the axis short on it and have no model         Open with mcml_dlat_1 and mcml_xor2_1 (F1)
+H7    serious   The change leaves out the missing-OpenROAD failure, the         Written into R4 and R5; tests/test_pinaccess.py,
+                benchmark, the planted cases and one worker with a fixed seed   benches/route/bench.py, tests/test_route.py (sealed pin,
+                                                                                time-out) and tests/test_build.py (limit reached)
+H8    minor     One placement covers 1 of 56 platform track offsets             Partly: the check places 7 x offsets in 4 orientations; only
+                                                                                one of the 8 row phases of the 0.48 um Metal1 grid is tried
+H9    minor     A pad on x = 0 or x = W crosses the cell edge                   Already so: tracks from 0.48 um to W - 0.48 um are offered
+H10   minor     A float check rejects row 1.015 um next to the strap            Already so: all geometry is in integer nanometres
+H11   minor     R2 on cut layers; a closer past one corner leaves a new gap     Already so: R2 applies to Metal1 and Metal2 only (vias keep
+                                                                                their own space), and the closer's own gap to the far shape
+                                                                                is a pair of its own that must be closed
+H12   minor     Equal routes and deterministic time may change with OR-Tools    klayout and ortools are pinned in pyproject.toml; each solve's
+                                                                                deterministic time is logged
+H13   minor     The block's Via1 on a neighbouring pad is not modelled          Already so: each pad's keep-out is the future Via1 and its
+                                                                                Metal2, and keep-outs of two pads may not meet, which rules
+                                                                                out neighbouring tracks in one row and stacked pads
+H14   minor     The plan's Routing section keeps the old grid, z3 and the       R4 now states that it replaces those sentences
+                acceptance of feasible routes
+====  ========  ==============================================================  ==============================================================

@@ -59,7 +59,13 @@ within its deterministic limit; a model that stops at its limit, or is
 infeasible, fails the build with the cell, the group and the status. A
 corridor is a restriction of the grid, so a route is the shortest inside it,
 not on the whole grid. Each solve is logged with its status, wall time and
-deterministic time.
+deterministic time. Routing models have one worker and a fixed seed, like
+placement. This replaces the plan's acceptance of a feasible route and its
+mention of z3, and the grid is the one fabcml builds from the strip and pad
+columns, the offered tracks and the rows listed in fabcml/build.py, not one on
+the kit's pitches. A test gives a group a limit that no solve can meet and
+expects the build to fail, and benches/route/bench.py times the router of
+each cell on one core.
 
 R5. Every signal pin (every port but VDD, VSS, VRFN and VRFP) gets an access
 pad: a Metal1 square of 0.29 um centred on a Metal2 track of the kit's tech
@@ -70,8 +76,11 @@ distance from the middle of the channel between the device rows. Tracks
 within two sites of the pin are offered, together with their mirror images
 about the axis, so that a pair can reach its own tracks as mirror images.
 The bias pins are reached through their straps. OpenROAD's pin access judges
-each cell's LEF in a small placed block, under the tech LEF's tracks and
-under the platform's own tracks.
+each cell's LEF in a small placed block, at seven x offsets and in four
+orientations, under the tech LEF's tracks and under the platform's own
+tracks. The check fails when OpenROAD is missing or its log shows no finished
+pin access run, and a copy of the earlier mcml_buf_1 LEF, whose SLEEP pin
+lies under Metal2, must fail it.
 
 R3. Every port that has Metal1 is labelled on it in the top cell. VRFN and VRFP
 are also labelled on their Metal2 straps, which are their LEF pins with SHAPE
