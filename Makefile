@@ -63,8 +63,9 @@ pinaccess: $(LEF) | $(VENV_STAMP)
 	$(PY) -m fabcml.pinaccess $(LEF) --workdir build/pinaccess
 
 # Run the sizing study
-sizing: | $(VENV_STAMP)
-	@echo "sizing: benches/sizing into build/sizing and doc/sizing_tables.rst"
+sizing: $(GDS) | $(VENV_STAMP)
+	@echo "sizing: extract mcml_buf_1, then benches/sizing into build/sizing and doc/sizing_tables.rst"
+	signoff extract signoff/central.toml mcml_buf_1
 	$(PY) benches/sizing/study.py
 
 # Time the router on one core
