@@ -166,3 +166,78 @@ H13   minor     The block's Via1 on a neighbouring pad is not modelled          
 H14   minor     The plan's Routing section keeps the old grid, z3 and the       R4 now states that it replaces those sentences
                 acceptance of feasible routes
 ====  ========  ==============================================================  ==============================================================
+
+Review of the parts built next
+------------------------------
+
+The plan's own review of the sizing study, the bias and characterisation found
+five faults by schematic probes. The table gives what covers each now.
+
+====  ========  ==============================================================  ==============================================================
+ID    Severity  Failing case                                                    What covers it
+====  ========  ==============================================================  ==============================================================
+G1    serious   A two-level AND with 1.92 um pairs swings 151 mV (tt) and 130    The sizing study's stack tables (``make sizing``) run every
+                mV (ss) at the worst stated levels                              gate at those levels, the latch's hold states included. At the
+                                                                                350 mV stated swing and2 needs 5.76/2.88 um pairs for 205 mV
+                                                                                at ss; at 300 mV the latch loses its hold state at ss. The
+                                                                                swing rows of mcml_and2_1 and mcml_dlat_1 stay open until the
+                                                                                cells exist (central:spec:mcml_and2_1.*, mcml_dlat_1.*)
+G2    serious   mcml_tocmos_1 with a plain mirror load lets its tail fall to    Open: mcml_tocmos_1's tail_ua row, the least over input
+                22.2 uA at ss                                                   states, when the cell is built
+G3    serious   Waking 50 of 200 tails drops an awake buffer's swing to 143 mV  Open: the locked row mcml_bias.wake_swing. The sizing study's
+                                                                                footer table gives the charge one waking cell takes from VRFN
+                                                                                (5.78 fC with the footer, 9.52 fC with a switched tail gate)
+                                                                                and shows that a weak sleep inverter lowers its peak from
+                                                                                234 to 26 uA
+G4    minor     VRFN 1 % low moves the swing from 296 to 272 mV                 The locked settle row judges a unit gate's swing and tail
+                                                                                current; open with mcml_bias's benches
+G5    minor     A toggle rate depends on what counts as a toggle                The locked toggle_ghz rows define it at 90 % of the swing and
+                                                                                5 fF; open with characterisation
+====  ========  ==============================================================  ==============================================================
+
+Review of the sizing study
+--------------------------
+
+doc/sizing.rst was put to a fresh reviewer that saw only the plan, the study
+with its tables and the issue that asked for it. It reran parts of the study
+in its own ngspice decks, matched the chosen buffer to four digits, and found
+the faults below. The study's tables were then run again (``make sizing``) and
+doc/sizing.rst was rewritten where the table says so.
+
+====  ========  ==============================================================  ==============================================================
+ID    Severity  Failing case                                                    What became of it
+====  ========  ==============================================================  ==============================================================
+K1    serious   The two-level picks fail at the chosen load: and2 5.76/2.88     Fixed: the stack tables now run at the chosen load. and2
+                swings 193 mV at ss, mux2 3.84/3.84 has a gain of 1.41, maj3    needs 5.76/3.84 um, mux2 3.84/5.76 um, the latch 2.88/1.92
+                drops to about 1.41                                             um, and maj3 joins xor3 and mux4 as a two-stage cell
+K2    serious   The stack decks bias every gate from a replica with a 1.92 um   Fixed: the replica has the chosen pair and load, as
+                pair, which moves the ss swing by 4 to 11 mV                    mcml_bias will; doc/sizing.rst says so
+K3    serious   A _2 cell that keeps the _1 pair has a gain of 1.367 (tt) and   doc/sizing.rst now doubles the pair of a _2 cell (7.68 um
+                1.322 (ss)                                                      for mcml_buf_2); the cell is not built yet
+K4    serious   The latch's hold failures at 300 mV look like the bench's,      Open: doc/sizing.rst says that the DC sweep can lose a held
+                not the circuit's                                               state on a solver restart, and a transient hold check is to
+                                                                                come; the chosen latch is judged at 350 mV
+K5    serious   Three-level placements end FEASIBLE or UNKNOWN, which fails     Open: the three-level cells go to two-stage variants, whose
+                their builds; no single three-level gate meets its rows         sizes, widths, tail_ua and standby come with those cells
+K6    minor     The buffer tables count the sleep inverter and the stack        doc/sizing.rst states the two sites and adds them in its area
+                tables do not (23 against 21 sites at 3.84 um)                  table
+K7    minor     No area comparison with the kit                                 Added: "Area against the kit" in doc/sizing.rst
+K8    minor     The 3.84 um pair doubles the input capacitance; a chain slows   Stated in doc/sizing.rst; delay, toggle rate and
+                from 93 to 124 ps a stage in the reviewer's probe               max_capacitance at these sizes belong to characterisation
+K9    minor     The gain is taken at the input midpoint, not where Y = Y_N;     Stated in doc/sizing.rst (up to 0.03 lower); characterisation
+                in two-level cells the difference is up to 0.03                 takes the gain where Y = Y_N
+K10   minor     Steering rises as VDD falls, because the tail starves           doc/sizing.rst explains the headroom column and counts the
+                                                                                tail's VDD in it
+K11   minor     The swing's hand figure used the tail current, not the on       Fixed in the text: 303.7 - 4.0 = 299.7 mV. The steering
+                branch's, and two hand figures cannot disagree                  check is the issue's branch-current sum, and the text says
+                                                                                what it can and cannot catch; the circular square-law row is
+                                                                                gone
+K12   minor     A 21-site point (2.88 um, 350 mV, 1.44/0.3 um) was left out,    The text now gives it and the real reason for 3.84 um, the
+                and the reason given for four fingers did not hold              gain margin at ss (1.638 against 1.511)
+K13   minor     55 of 80 points at 30 uA, not 57 of 120; the extracted table    Count fixed; the extracted table is in sizing_tables.rst after
+                was missing; the plan's ripple (6.5 uA, 22 %) and the G1        the rerun. The plan's ripple and G1 figures came from other
+                figures were not reconciled                                     probes (other sizes and drives) and are not reconciled here;
+                                                                                open
+K14   minor     The list of what moves leaves out the logic levels, the slow    Added to "What moves in the plan"
+                sleep inverter's area, VRFP's load and mcml_bias's standby
+====  ========  ==============================================================  ==============================================================

@@ -162,13 +162,18 @@ def run_one(deck, folder, init, environment):
         (folder / file_name).write_text(text)
 
     # run in batch mode, one thread
-    with open(log_path, "w") as log_file:
+    # Keep stderr apart, because its notes (gmin stepping, for one) can land inside a FIG line
+    # of stdout; it is read after stdout, so its failures still count.
+    error_path = folder / "ngspice.err"
+    with open(log_path, "w") as log_file, open(error_path, "w") as error_file:
         completed = subprocess.run(["ngspice", "-b", f"{deck.name}.cir"], cwd=folder, env=environment,
-                                   stdin=subprocess.DEVNULL, stdout=log_file, stderr=subprocess.STDOUT)
+                                   stdin=subprocess.DEVNULL, stdout=log_file, stderr=error_file)
     where = f"{deck.name} ({log_path})"
     if not log_path.is_file():
         raise NgspiceError(f"{where}: ngspice left no log")
     text = log_path.read_text(errors="replace")
+    if error_path.is_file():
+        text += "\n" + error_path.read_text(errors="replace")
     if completed.returncode != 0:
         last = [line for line in text.splitlines() if line.strip()][-3:]
         raise NgspiceError(f"{where}: ngspice exited with {completed.returncode}: " + " | ".join(last))
