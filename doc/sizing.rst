@@ -75,7 +75,8 @@ is the plan's: VRFP must stay 100 mV inside the output range of the bias's
 two-stage amplifier at tt, ss and ff. VDD is the kit's corner voltage, so the
 free parameters are the swing, the current and the sizes.
 
-The hand equations and the simulated numbers at the chosen point, tt:
+The hand equations and the simulated numbers at the chosen point, tt
+(``make sizing``, cross-check table):
 
 =============================  ====================================  ==================  ===========  =====
 Figure                         Hand equation                         Hand                Simulated    Ratio
@@ -107,7 +108,8 @@ that the square law predicts (1.382 to 1.670 for twice the width at 300 mV,
 against 1.41 times), because at this overdrive the pair is in moderate
 inversion, where gm grows more slowly with width than the square law says.
 
-The tail current follows the diode: at 30 uA into the diode copy, the tail
+The tail current follows the diode (``make sizing``, buffer and footer
+tables): at 30 uA into the diode copy, the tail
 carries 29.64 uA (tt) and 28.52 uA (ss). The shortfall of 0.4 uA (tt) and
 1.5 uA (ss) is the tail's output resistance, since the diode's drain sits at
 VRFN (0.608 and 0.702 V) and the tail's at 0.54 V (tt) and 0.43 V (ss).

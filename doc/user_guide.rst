@@ -50,25 +50,38 @@ VSS     supply     Metal1 rail
 =========  ============  ============  =======  ========  =================
 Device     Role          W (um)        L (um)   Fingers   Gate
 =========  ============  ============  =======  ========  =================
-XMLY       load of Y     1.2           0.3      2         VRFP
-XMLYN      load of Y_N   1.2           0.3      2         VRFP
-XMA        pair          1.92          0.13     2         A
-XMAN       pair          1.92          0.13     2         A_N
+XMLY       load of Y     1.44          0.3      2         VRFP
+XMLYN      load of Y_N   1.44          0.3      2         VRFP
+XMA        pair          3.84          0.13     4         A
+XMAN       pair          3.84          0.13     4         A_N
 XMT        tail          1.92          1.3      2         VRFN
 XMF        footer        1.92          0.13     2         SLEEP_N
 XMSN       sleep NMOS    0.5           0.13     1         SLEEP
 XMSP       sleep PMOS    0.7           0.13     1         SLEEP
 =========  ============  ============  =======  ========  =================
 
-The plan asks for a pair of 2 um in two fingers. pSD.j keeps every NMOS gate
-0.30 um from the substrate tap's pSD, so a finger can be no wider than 0.96 um,
-and the pair, tail and footer are drawn as 1.92 um. A schematic probe of the
-cell at a 300 mV swing gives a gain of 1.39 (tt) and 1.34 (ss), under the 1.5
-that the specification asks for; the sizing study is to settle the pair's
-width (doc/design_review.rst, B3).
+pSD.j keeps every NMOS gate 0.30 um from the substrate tap's pSD, so a finger
+can be no wider than 0.96 um; the pair is four fingers of 0.96 um. The sizes
+are the sizing study's (doc/sizing.rst): at a stated swing of 350 mV and
+30 uA the schematic gives a gain of 1.669 (tt) and 1.638 (ss), a swing of 300
+and 287 mV at the worst stated input levels, and a tail of 29.64 and 28.52 uA
+(``make sizing``).
 
-The layout is 9.12 um wide (19 sites) and 3.78 um high, 34.47 um². The kit's
+The layout is 11.04 um wide (23 sites) and 3.78 um high, 41.73 um². The kit's
 sg13g2_buf_1 is 1.92 um wide, 7.26 um². These figures come from ``make``.
+
+Pin access
+----------
+
+Every signal pin (A, A_N, Y, Y_N and SLEEP) carries a Metal1 pad of 0.29 um on
+a Metal2 track of the kit's tech LEF (x a multiple of 0.48 um from the cell's
+origin) with no Metal2 or Via1 of the cell near it, so that the block router
+can drop a Via1 there. The build log names each pad's place. ``make
+pinaccess`` places the LEF of every built cell in a small block between kit
+cells, at seven x offsets and in four orientations, and runs OpenROAD's
+pin_access under the tech LEF's tracks and under the ihp-sg13g2 platform's own
+tracks; any pin without an access point fails it. VRFN and VRFP are reached
+through their straps.
 
 Sleep
 -----
