@@ -196,12 +196,15 @@ class _Grid:
                 self.links.setdefault(element.b, []).append((element.a, position))
         self.pads = {element.a: position for position, element in enumerate(self.elements) if element.kind == "pad"}
         self._index()
+        layers = [frozenset(shape.layer for shape in e.shapes + e.keepout) for e in self.elements]
         order = sorted(range(len(self.elements)), key=lambda p: self.bounds[p][0])
         for index, first in enumerate(order):
             for second in order[index + 1:]:
                 if self.bounds[second][0] > self.bounds[first][1]:
                     break
                 if self.bounds[second][2] > self.bounds[first][3] or self.bounds[first][2] > self.bounds[second][3]:
+                    continue
+                if not layers[first] & layers[second]:
                     continue
                 self._relate(first, second)
                 self._guard(first, second)
