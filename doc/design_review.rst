@@ -223,7 +223,8 @@ K6    minor     The buffer tables count the sleep inverter and the stack        
                 tables do not (23 against 21 sites at 3.84 um)                  table
 K7    minor     No area comparison with the kit                                 Added: "Area against the kit" in doc/sizing.rst
 K8    minor     The 3.84 um pair doubles the input capacitance; a chain slows   Stated in doc/sizing.rst; delay, toggle rate and
-                from 93 to 124 ps a stage in the reviewer's probe               max_capacitance at these sizes belong to characterisation
+                from 93 to 124 ps a stage (a review probe, not kept in the      max_capacitance at these sizes belong to characterisation
+                repository, so no make target reruns it)
 K9    minor     The gain is taken at the input midpoint, not where Y = Y_N;     Stated in doc/sizing.rst (up to 0.03 lower); characterisation
                 in two-level cells the difference is up to 0.03                 takes the gain where Y = Y_N
 K10   minor     Steering rises as VDD falls, because the tail starves           doc/sizing.rst explains the headroom column and counts the
