@@ -214,9 +214,11 @@ K2    serious   The stack decks bias every gate from a replica with a 1.92 um   
                 pair, which moves the ss swing by 4 to 11 mV                    mcml_bias will; doc/sizing.rst says so
 K3    serious   A _2 cell that keeps the _1 pair has a gain of 1.367 (tt) and   doc/sizing.rst now doubles the pair of a _2 cell (7.68 um
                 1.322 (ss)                                                      for mcml_buf_2); the cell is not built yet
-K4    serious   The latch's hold failures at 300 mV look like the bench's,      Open: doc/sizing.rst says that the DC sweep can lose a held
-                not the circuit's                                               state on a solver restart, and a transient hold check is to
-                                                                                come; the chosen latch is judged at 350 mV
+K4    serious   The latch's hold failures at 300 mV look like the bench's,      Checked with a transient run (``make sizing``, latch hold
+                not the circuit's                                               table): D turns 5 ns after GATE has closed. The chosen
+                                                                                2.88/1.92 um latch holds at 350 mV (202 mV at ss); with a
+                                                                                1.92 um upper pair at 300 mV it flips at ss in time too, so
+                                                                                the finding does not hold
 K5    serious   Three-level placements end FEASIBLE or UNKNOWN, which fails     Open: the three-level cells go to two-stage variants, whose
                 their builds; no single three-level gate meets its rows         sizes, widths, tail_ua and standby come with those cells
 K6    minor     The buffer tables count the sleep inverter and the stack        doc/sizing.rst states the two sites and adds them in its area

@@ -13,7 +13,8 @@ Every number below comes from ``make sizing``, which extracts mcml_buf_1 with
 ``signoff extract``, runs the decks of benches/sizing/ (one ngspice thread a
 run, up to the core count at once, each in its own folder under
 build/sizing/), and writes the tables to doc/sizing_tables.rst. The tables are
-included at the end of this page. A run on two cores takes about ten minutes.
+included at the end of this page. A run on two cores takes about 12 minutes
+(11 min 40 s under ``taskset -c 6,7``).
 
 Chosen operating point
 ----------------------
@@ -192,11 +193,14 @@ bottom for depth 3). The gain and swing are the least over both corners.
   maj3 1.49. All three go to the plan's two-stage variant, with a tail per
   stage, and their pending rows carry the miss.
 - The latch's hold states come from a DC sweep that writes each state through
-  GATE, closes GATE and then turns D against it. When ngspice restarts a point
-  from scratch with gmin stepping, a held state can fall to the other stable
-  state, so the flips that the tables show for 1.92 um lower pairs at 300 mV
-  may be the solver's, not the circuit's (design review K4); a transient check
-  of the hold states is open.
+  GATE, closes GATE and then turns D against it. A transient run checks them
+  (latch hold table): each copy is written for 5 ns, GATE closes, and D turns
+  5 ns later. At the chosen 2.88/1.92 um and 350 mV both stored bits hold,
+  with 246 mV (tt) and 202 mV (ss) left. With a 1.92 um upper pair at 300 mV
+  the latch flips at ss in time as well (-237 and -249 mV), so those flips are
+  the circuit's, not the solver's: with GATE closed at the worst levels the
+  lower pair still gives the data pair part of the tail, and a narrow hold
+  pair loses to it.
 
 The gain of a two-level cell is taken with the switching pair at the
 midpoint of the worst levels. Its output crosses Y = Y_N 13 to 58 mV away

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import BUILD, ROOT  # noqa: E402
 from fabcml.ngspice import NgspiceError, run_decks  # noqa: E402
 
-PARTS = ("buffer", "stacks", "bias_range", "footer", "standby", "ripple", "crosscheck", "extracted")
+PARTS = ("buffer", "stacks", "latch_hold", "bias_range", "footer", "standby", "ripple", "crosscheck", "extracted")
 DOC = ROOT / "doc" / "sizing_tables.rst"
 
 HEADER = """\
