@@ -11,7 +11,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 
 GROUPS := central
 
-.PHONY: all venv cells netcheck pinaccess sizing bench-route test pytest signoff $(GROUPS:%=signoff-%) clean
+.PHONY: all venv cells netcheck pinaccess sizing bias bench-route test pytest signoff $(GROUPS:%=signoff-%) clean
 .DELETE_ON_ERROR:
 
 # Require the kit
@@ -67,6 +67,11 @@ sizing: $(GDS) | $(VENV_STAMP)
 	@echo "sizing: extract mcml_buf_1, then benches/sizing into build/sizing and doc/sizing_tables.rst"
 	signoff extract signoff/central.toml mcml_buf_1
 	$(PY) benches/sizing/study.py
+
+# Run the bias benches on its schematic
+bias: | $(VENV_STAMP)
+	@echo "bias: benches/bias into build/bias"
+	$(PY) benches/bias/run.py
 
 # Time the router on one core
 bench-route: | $(VENV_STAMP)

@@ -1,0 +1,563 @@
+"""Replica bias decks"""
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+for folder in (ROOT, ROOT / "benches" / "sizing"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+from common import CORNERS, HIGH_DROP, LOW_DROP, fig  # noqa: E402
+from fabcml.ngspice import Deck  # noqa: E402
+
+CELL = ROOT / "benches" / "bias" / "mcml_bias.spice"
+GATE = ROOT / "cells" / "mcml_buf_1" / "mcml_buf_1.spice"
+
+RESISTOR_CORNERS = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}
+SPEC_CORNERS = ("tt", "ss")
+RANGE_CORNERS = ("tt", "ss", "ff")
+LOADS = (1, 200)
+GROUP = 200
+WAKING = 20
+CHECK_CORNER = "tt"
+CHECK_LOADS = LOADS
+
+IREF_UA = 10.0
+MIRROR_RATIO = 3
+
+# IREF source: a PMOS mirror whose diode side runs from a supply that is not counted
+SOURCE_PMOS = "w=2.88u l=2u ng=4"
+
+# Loop breaks: amplifier output terminals (device, node position) moved off the bias net
+BREAKS = {
+    "vrfn": ((("XMA2", 1), ("XMA4", 1)), "VRFN"),
+    "vrfp": ((("XMB5", 1), ("XMB8", 1)), "VRFP"),
+}
+AMPLIFIER = "XMB"
+AMPLIFIER_PORTS = ("VRFN", "ROUT", "REF", "VRFP", "VDD", "VSS")
+REFERENCE = "XRREF"
+
+# Stimuli and windows
+EVENT_AT = 1e-9
+SLEEP_EDGE = 50e-12
+SUPPLY_RAMP = 1e-9
+START_END = 1.5e-6
+FINAL_WINDOW = 100e-9
+SETTLE_BAND = 0.01
+WAKE_END = 400e-9
+STEP_END = 1e-6
+IREF_STEP = 0.01
+REFERENCE_STEP_V = 0.002
+SWEEP_V = 0.1
+SWEEP_STEP = 20e-6
+
+# Off currents of the devices that join VDD in sleep
+STANDBY_DEVICES = (
+    ("inverter", "xmsp", "pmos"),
+    ("replica load", "xmrl", "pmos"),
+    ("reference branch", "xmqa", "nmos"),
+    ("start-up follower", "xmst", "nmos"),
+    ("VBP diode", "xmvp", "pmos"),
+    ("VRFN amplifier tail", "xmat", "pmos"),
+    ("VRFP amplifier diodes", "xmb3", "pmos"),
+    ("VRFP amplifier diodes", "xmb4", "pmos"),
+    ("VRFP amplifier pull-up", "xmb5", "pmos"),
+    ("VRFP amplifier mirror", "xmb6", "pmos"),
+    ("VRFP amplifier boosters", "xmbu2", "nmos"),
+    ("VRFP amplifier boosters", "xmbd2", "nmos"),
+)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    mos: str
+    resistor: str
+    vdd: float
+    temperature: float
+
+
+def corner(name):
+    mos = CORNERS[name]
+    return Corner(name, mos.library, RESISTOR_CORNERS[name], mos.vdd, mos.temperature)
+
+
+# Netlist text
+
+def subckt_text(path, name):
+    """The text of one subckt in a SPICE file, from .subckt to .ends."""
+    text = Path(path).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*\n?", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError(f"{path}: no subckt {name}")
+    return match.group(0).rstrip() + "\n"
+
+
+def rename(text, old, new):
+    text, opened = re.subn(rf"^(\.subckt\s+){re.escape(old)}\b", rf"\g<1>{new}", text,
+                           flags=re.IGNORECASE | re.MULTILINE)
+    text, closed = re.subn(rf"^(\.ends\s+){re.escape(old)}\b", rf"\g<1>{new}", text,
+                           flags=re.IGNORECASE | re.MULTILINE)
+    if opened != 1 or closed != 1:
+        raise ValueError(f"subckt {old} not found once")
+    return text
+
+
+def instance_lines(text):
+    """(index, tokens) of every element line of a subckt text."""
+    lines = text.splitlines()
+    for k, line in enumerate(lines):
+        tokens = line.split()
+        if tokens and tokens[0][0] in "xXmMrRcC":
+            yield k, tokens
+
+
+def move_terminal(text, device, position, net, port):
+    """Move one node of a device from net onto a port of the subckt, adding the port once."""
+    lines = text.splitlines()
+    found = [k for k, tokens in instance_lines(text) if tokens[0].upper() == device.upper()]
+    if len(found) != 1:
+        raise ValueError(f"device {device} found {len(found)} times, expected once")
+    tokens = lines[found[0]].split()
+    if tokens[position].upper() != net.upper():
+        raise ValueError(f"device {device} has {tokens[position]} where {net} was expected")
+    tokens[position] = port
+    lines[found[0]] = " ".join(tokens)
+    header = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    if port not in lines[header].split():
+        lines[header] += f" {port}"
+    return "\n".join(lines) + "\n"
+
+
+def element_params(text, name):
+    for _, tokens in instance_lines(text):
+        if tokens[0].upper() == name.upper():
+            return dict(token.split("=", 1) for token in tokens if "=" in token)
+    raise ValueError(f"element {name} not found")
+
+
+def scaled(text, old, new, count):
+    """A subckt with every MOS width and finger count multiplied by count."""
+    lines = rename(text, old, new).splitlines()
+    for k, tokens in instance_lines("\n".join(lines)):
+        if not any(token.startswith("w=") for token in tokens):
+            continue
+        for j, token in enumerate(tokens):
+            key, _, value = token.partition("=")
+            if key == "w":
+                tokens[j] = f"w={float(value.rstrip('u')) * count:.4f}u"
+            elif key == "ng":
+                tokens[j] = f"ng={int(value) * count}"
+        lines[k] = " ".join(tokens)
+    return "\n".join(lines) + "\n"
+
+
+def bias_cell(variant=None):
+    """The mcml_bias schematic, whole, with one loop opened, or with the amplifier's reference input on a port."""
+    text = subckt_text(CELL, "mcml_bias")
+    if variant is None:
+        return text, "mcml_bias"
+    name = f"mcml_bias_{variant}"
+    text = rename(text, "mcml_bias", name)
+    if variant in BREAKS:
+        devices, net = BREAKS[variant]
+        for device, position in devices:
+            text = move_terminal(text, device, position, net, "BREAK")
+        return text, name
+    if variant == "reference_step":
+        gates = [tokens[0] for _, tokens in instance_lines(text)
+                 if tokens[0].upper().startswith(AMPLIFIER) and tokens[2].upper() == "REF"]
+        if not gates:
+            raise ValueError("no amplifier gate on REF")
+        for device in gates:
+            text = move_terminal(text, device, 2, "REF", "STEP")
+        return text, name
+    raise ValueError(f"unknown variant {variant}")
+
+
+def amplifier_copy():
+    """The VRFP amplifier's devices as a subckt of their own."""
+    text = subckt_text(CELL, "mcml_bias")
+    devices = [tokens for _, tokens in instance_lines(text) if tokens[0].upper().startswith(AMPLIFIER)]
+    others = [tokens for _, tokens in instance_lines(text) if not tokens[0].upper().startswith(AMPLIFIER)]
+    if not devices:
+        raise ValueError(f"no {AMPLIFIER} devices in mcml_bias")
+    inner = {net.upper() for tokens in devices for net in tokens[1:5]} - set(AMPLIFIER_PORTS)
+    shared = inner & {net.upper() for tokens in others for net in tokens[1:] if "=" not in net}
+    if shared:
+        raise ValueError(f"amplifier nets {', '.join(sorted(shared))} reach other devices")
+    lines = [f".subckt vrfp_amplifier {' '.join(AMPLIFIER_PORTS)}"] + [" ".join(tokens) for tokens in devices]
+    return "\n".join(lines + [".ends vrfp_amplifier"]) + "\n"
+
+
+def load_cells(count):
+    """Subckt text and name of count unit gates lumped into one."""
+    name = f"mcml_buf_1_x{count}"
+    return scaled(subckt_text(GATE, "mcml_buf_1"), "mcml_buf_1", name, count), name
+
+
+# Circuit around the bias
+
+@dataclass(frozen=True)
+class Setup:
+    corner: Corner
+    loads: int = 1
+    variant: str | None = None
+    ramp: bool = False
+    sleep: str = "dc 0"
+    iref: str = ""
+    hold_vrfp: bool = False
+    waking: int = 0
+    shunt: bool = True
+    transient: bool = False
+    extra: str = ""
+
+
+def pulse_down(high, at, edge):
+    return f"pwl(0 {high:g} {at:g} {high:g} {at + edge:g} 0)"
+
+
+def body(setup):
+    """Subckts, supplies, IREF source, bias, unit gate and load cells of one deck."""
+    c = setup.corner
+    cell, cell_name = bias_cell(setup.variant)
+    parts = [cell, subckt_text(GATE, "mcml_buf_1")]
+    vdd = f"pwl(0 0 {SUPPLY_RAMP:g} {c.vdd:g})" if setup.ramp else f"dc {c.vdd:g}"
+    iref = setup.iref or (f"pwl(0 0 {SUPPLY_RAMP:g} {IREF_UA:g}u)" if setup.ramp else f"dc {IREF_UA:g}u")
+
+    lines = [
+        "* supplies of the bias with its IREF source, the IREF reference, the unit gate and the load cells",
+        f"VDD vdd 0 {vdd}",
+        f"VDDR vddr 0 {vdd}",
+        f"VDDC vddc 0 {vdd}",
+        f"VDDL vddl 0 {vdd}",
+        "",
+        "* IREF from a PMOS source on the bias supply",
+        f"IREFD pgate 0 {iref}",
+        f"XMID pgate pgate vddr vddr sg13_lv_pmos {SOURCE_PMOS}",
+        f"XMIO isource pgate vdd vdd sg13_lv_pmos {SOURCE_PMOS}",
+        "VIREF isource iref dc 0",
+        "",
+        "* sleep",
+        f"VSL sleep 0 {setup.sleep}",
+        "",
+        "* bias",
+    ]
+    ports = "iref sleep vrfn vrfp vdd 0"
+    if setup.variant in BREAKS:
+        ports += " break"
+    elif setup.variant == "reference_step":
+        ports += " step"
+    lines.append(f"XBIAS {ports} {cell_name}")
+
+    lines += [
+        "",
+        "* unit gate at the worst stated levels",
+        f"BA a 0 v = v(vddc) - {HIGH_DROP:g}",
+        f"BAN an 0 v = v(vddc) - {LOW_DROP:g}",
+        "XGATE a an sleep vrfn vrfp y yn vddc 0 mcml_buf_1",
+    ]
+
+    # load cells, awake and waking
+    awake = setup.loads - 1 - setup.waking
+    if awake > 0:
+        text, name = load_cells(awake)
+        parts.append(text)
+        lines += ["", f"* {awake} more unit gates", f"XLOAD a an sleep vrfn vrfp ly lyn vddl 0 {name}"]
+    if setup.waking:
+        text, name = load_cells(setup.waking)
+        parts.append(text)
+        lines += ["", f"* {setup.waking} unit gates that wake together",
+                  f"VSLG sleepg 0 {pulse_down(c.vdd, EVENT_AT, SLEEP_EDGE)}",
+                  f"XWAKE a an sleepg vrfn vrfp wy wyn vddl 0 {name}"]
+
+    if setup.hold_vrfp:
+        lines += ["", "* hold VRFP at VDD, then let go",
+                  f"VHOLD hold 0 {pulse_down(1, EVENT_AT, SLEEP_EDGE)}",
+                  "SHOLD vrfp vdd hold 0 hold_switch",
+                  ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
+    if setup.extra:
+        lines += ["", setup.extra.rstrip()]
+
+    header = [f".lib cornerMOSlv.lib {c.mos}", f".lib cornerRES.lib {c.resistor}", f".temp {c.temperature:g}"]
+    if setup.shunt:
+        # Tie every node to ground through 1 Tohm, because from all zeros the PSP devices around a tail and
+        # its footer can leave the matrix singular. It adds about 1 pA a node, so the standby deck goes
+        # without it.
+        header.append(".option rshunt=1e12")
+    if setup.transient:
+        # Integrate with Gear's method, because the trapezoidal rule rings in the supply current after a
+        # change of time step and a 1 % band on the tail current then catches the ringing.
+        header.append(".option method=gear")
+    return "\n".join(header) + "\n\n" + "\n".join(parts) + "\n" + "\n".join(lines) + "\n"
+
+
+def deck(name, title, setup, control, required):
+    text = f"""\
+* {title}
+
+{body(setup)}
+.control
+set noaskquit
+set num_threads=1
+set rndseed=1
+{control}.endc
+.end
+"""
+    return Deck(name, text, tuple(required))
+
+
+def label(corner_name, loads):
+    return f"{corner_name}_{loads}"
+
+
+# Operating point
+
+DC_FIGURES = ("vrfn_v", "vrfp_v", "vdd_v", "rout_v", "ref_v", "qtail_v", "mirror_v", "iref_ua", "resistor_kohm",
+              "swing_mv", "tail_ua", "diode_ua", "replica_ua", "reference_ua", "bias_ua", "vrfn_cap_pf",
+              "vrfp_cap_pf", "vrfn_load_pf", "vrfp_load_pf")
+
+
+def gate_capacitance(instances, devices):
+    """Sum of the model's gate capacitance of the devices in every instance, in pF."""
+    terms = [f"@n.{instance}.{device}.nsg13_lv_{kind}[cgg]" for instance in instances for device, kind in devices]
+    return "(" + " + ".join(terms) + ")*1e12"
+
+
+def dc_deck(corner_name, loads):
+    params = element_params(subckt_text(CELL, "mcml_bias"), REFERENCE)
+    extra = (f"* copy of the reference resistor at the unit current\n"
+             f"XRTEST vdd rtest 0 rppd w={params['w']} l={params['l']}\n"
+             f"IRTEST rtest 0 dc {MIRROR_RATIO * IREF_UA:g}u\n")
+    cells = ["xgate", "xload"] if loads > 1 else ["xgate"]
+    control = "\n* read the operating point\nop\n" + (
+        fig("vrfn_v", "v(vrfn)") + fig("vrfp_v", "v(vrfp)") + fig("vdd_v", "v(vdd)")
+        + fig("rout_v", "v(xbias.rout)") + fig("ref_v", "v(xbias.ref)") + fig("qtail_v", "v(xbias.qtail)")
+        + fig("mirror_v", "v(xbias.mirror)") + fig("iref_ua", "i(VIREF)*1e6")
+        + fig("resistor_kohm", f"(v(vdd) - v(rtest))/{MIRROR_RATIO * IREF_UA:g}e-6/1000")
+        + fig("swing_mv", "(v(y) - v(yn))*1000") + fig("tail_ua", "-i(VDDC)*1e6")
+        + fig("diode_ua", "@n.xbias.xmd.nsg13_lv_nmos[ids]*1e6")
+        + fig("replica_ua", "@n.xbias.xmrt.nsg13_lv_nmos[ids]*1e6")
+        + fig("reference_ua", "@n.xbias.xmqt.nsg13_lv_nmos[ids]*1e6")
+        + fig("bias_ua", "-i(VDD)*1e6")
+        + fig("vrfn_cap_pf", gate_capacitance(["xbias"], [("xmcn", "nmos")]))
+        + fig("vrfp_cap_pf", gate_capacitance(["xbias"], [("xmcp", "pmos")]))
+        + fig("vrfn_load_pf", gate_capacitance(cells, [("xmt", "nmos")]))
+        + fig("vrfp_load_pf", gate_capacitance(cells, [("xmly", "pmos"), ("xmlyn", "pmos")])))
+    return deck(f"dc_{label(corner_name, loads)}", f"mcml_bias operating point {corner_name}, {loads} unit gates",
+                Setup(corner(corner_name), loads, extra=extra), control, DC_FIGURES)
+
+
+# Amplifier output range
+
+RANGE_FIGURES = ("peak_gain", "range_low_v", "range_high_v", "output_at_minus_v", "output_at_plus_v")
+
+
+def range_deck(corner_name):
+    extra = amplifier_copy() + """
+* copy of the VRFP amplifier, its inputs around the reference level and its output unloaded
+VD vd 0 dc 0
+BINN inn 0 v = v(xbias.ref)
+BINP inp 0 v = v(xbias.ref) + v(vd)
+XAMP vrfn inp inn out vdd 0 vrfp_amplifier
+"""
+    control = f"""
+* sweep the open-loop transfer
+dc VD {-SWEEP_V:g} {SWEEP_V:g} {SWEEP_STEP:g}
+let slope = abs(deriv(v(out)))
+meas dc peak_gain max slope
+let half_peak = peak_gain/2
+meas dc first_input when slope=half_peak cross=1
+meas dc last_input when slope=half_peak cross=last
+meas dc first_output find v(out) at=first_input
+meas dc last_output find v(out) at=last_input
+meas dc output_at_minus find v(out) at={-SWEEP_V + SWEEP_STEP:g}
+meas dc output_at_plus find v(out) at={SWEEP_V - SWEEP_STEP:g}
+""" + (fig("peak_gain", "peak_gain") + fig("range_low_v", "min(first_output, last_output)")
+       + fig("range_high_v", "max(first_output, last_output)")
+       + fig("output_at_minus_v", "output_at_minus") + fig("output_at_plus_v", "output_at_plus"))
+    return deck(f"range_{corner_name}", f"mcml_bias VRFP amplifier open loop {corner_name}",
+                Setup(corner(corner_name), 1, extra=extra), control, RANGE_FIGURES)
+
+
+# Loop gain
+
+LOOP_FIGURES = ("unity_mhz", "phase_deg", "low_db", "low_phase_deg")
+
+
+def loop_deck(loop, corner_name, loads):
+    # Cut the loop where the amplifier drives its net and combine a voltage and a current injection
+    # there (Middlebrook's double injection), because a voltage injection alone is wrong at a
+    # current-source output. Both sources carry 0 V and 0 A, so the operating point is the closed loop's.
+    extra = (f"* injection between the amplifier output (BREAK) and {loop.upper()}\n"
+             f"VZ {loop} break dc 0 ac 0\n"
+             f"IZ 0 {loop} dc 0 ac 0\n")
+    control = f"""
+* inject a voltage, then a current
+op
+alter VZ acmag=1
+ac dec 40 1e3 1e10
+let voltage_gain = -v(break)/v({loop})
+alter VZ acmag=0
+alter IZ acmag=1
+ac dec 40 1e3 1e10
+let current_gain = i(VZ)/(1 - i(VZ))
+
+* combine the two
+let tv = ac1.voltage_gain
+let loop_gain = (tv*current_gain - 1)/(tv + current_gain + 2)
+let loop_db = db(loop_gain)
+let loop_phase = cph(loop_gain)*180/pi
+meas ac unity when loop_db=0 fall=last
+meas ac phase find loop_phase at=unity
+meas ac low_db find loop_db at=1e3
+meas ac low_phase find loop_phase at=1e3
+""" + (fig("unity_mhz", "unity/1e6") + fig("phase_deg", "phase") + fig("low_db", "low_db")
+       + fig("low_phase_deg", "low_phase"))
+    return deck(f"loop_{loop}_{label(corner_name, loads)}",
+                f"mcml_bias {loop.upper()} loop gain {corner_name}, {loads} unit gates",
+                Setup(corner(corner_name), loads, variant=loop, extra=extra), control, LOOP_FIGURES)
+
+
+# Small step at each loop's reference
+
+STEP_FIGURES = ("overshoot_pct", "settle_ns", "change_mv")
+
+
+def step_deck(loop, corner_name, loads):
+    c = corner(corner_name)
+    at, end = EVENT_AT, EVENT_AT + 100e-12
+    if loop == "vrfn":
+        # step IREF by 1 %; VRFN follows the diode current
+        high = IREF_UA * (1 + IREF_STEP)
+        setup = Setup(c, loads, iref=f"pwl(0 {IREF_UA:g}u {at:g} {IREF_UA:g}u {end:g} {high:g}u)", transient=True)
+        node = "v(vrfn)"
+    else:
+        # step the amplifier's reference input; the replica output follows it
+        extra = (f"* reference input stepped by {REFERENCE_STEP_V * 1000:g} mV\n"
+                 f"VSTEP lift 0 pwl(0 0 {at:g} 0 {end:g} {REFERENCE_STEP_V:g})\n"
+                 "BSTEP step 0 v = v(xbias.ref) + v(lift)\n")
+        setup = Setup(c, loads, variant="reference_step", transient=True, extra=extra)
+        node = "v(xbias.rout)"
+    control = f"""
+* step the reference and follow the loop
+tran 0.05n {STEP_END:g} 0 0.2n
+meas tran initial find {node} at={at:g}
+meas tran final avg {node} from={STEP_END - FINAL_WINDOW:g} to={STEP_END:g}
+let moved = ({node} - initial)/(final - initial)
+meas tran peak max moved from={at:g} to={STEP_END:g}
+let error = abs(moved - 1)
+meas tran settled when error={SETTLE_BAND:g} cross=last
+""" + (fig("overshoot_pct", "(peak - 1)*100") + fig("settle_ns", f"(settled - {at:g})*1e9")
+       + fig("change_mv", "(final - initial)*1000"))
+    return deck(f"step_{loop}_{label(corner_name, loads)}",
+                f"mcml_bias {loop.upper()} loop step {corner_name}, {loads} unit gates", setup, control,
+                STEP_FIGURES)
+
+
+# Starts
+
+STARTS = ("zero", "vrfp_high", "wake")
+START_FIGURES = ("swing_settle_ns", "tail_settle_ns", "swing_final_mv", "tail_final_ua", "vrfn_final_v",
+                 "vrfp_final_v")
+
+
+def start_setup(case, c, loads):
+    """The circuit of one start and the time from which it is timed."""
+    if case == "zero":
+        return Setup(c, loads, ramp=True, transient=True), 0.0
+    if case == "vrfp_high":
+        return Setup(c, loads, hold_vrfp=True, transient=True), EVENT_AT
+    if case == "wake":
+        return Setup(c, loads, sleep=pulse_down(c.vdd, EVENT_AT, SLEEP_EDGE), transient=True), EVENT_AT
+    raise ValueError(f"unknown start {case}")
+
+
+def start_deck(case, corner_name, loads):
+    setup, begin = start_setup(case, corner(corner_name), loads)
+    window = f"from={START_END - FINAL_WINDOW:g} to={START_END:g}"
+    control = f"""
+* start
+tran 0.1n {START_END:g} 0 0.5n
+let swing = v(y) - v(yn)
+let tail = -i(VDDC)
+meas tran swing_final avg swing {window}
+meas tran tail_final avg tail {window}
+meas tran vrfn_final avg v(vrfn) {window}
+meas tran vrfp_final avg v(vrfp) {window}
+
+* time the last exit from the 1 % band
+let swing_error = abs(swing/swing_final - 1)
+let tail_error = abs(tail/tail_final - 1)
+meas tran swing_settled when swing_error={SETTLE_BAND:g} cross=last
+meas tran tail_settled when tail_error={SETTLE_BAND:g} cross=last
+""" + (fig("swing_settle_ns", f"(swing_settled - {begin:g})*1e9")
+       + fig("tail_settle_ns", f"(tail_settled - {begin:g})*1e9")
+       + fig("swing_final_mv", "swing_final*1000") + fig("tail_final_ua", "tail_final*1e6")
+       + fig("vrfn_final_v", "vrfn_final") + fig("vrfp_final_v", "vrfp_final"))
+    return deck(f"start_{case}_{label(corner_name, loads)}",
+                f"mcml_bias start, {case.replace('_', ' ')}, {corner_name}, {loads} unit gates", setup, control,
+                START_FIGURES)
+
+
+# Group wake-up
+
+WAKE_FIGURES = ("swing_before_mv", "swing_least_mv", "swing_end_mv", "vrfn_before_v", "vrfn_least_v")
+
+
+def wake_deck(corner_name):
+    window = f"from={EVENT_AT:g} to={WAKE_END:g}"
+    control = f"""
+* wake the group
+tran 0.02n {WAKE_END:g} 0 0.1n
+let swing = v(y) - v(yn)
+meas tran swing_before find swing at={EVENT_AT:g}
+meas tran swing_least min swing {window}
+meas tran swing_end find swing at={WAKE_END:g}
+meas tran vrfn_before find v(vrfn) at={EVENT_AT:g}
+meas tran vrfn_least min v(vrfn) {window}
+""" + (fig("swing_before_mv", "swing_before*1000") + fig("swing_least_mv", "swing_least*1000")
+       + fig("swing_end_mv", "swing_end*1000") + fig("vrfn_before_v", "vrfn_before")
+       + fig("vrfn_least_v", "vrfn_least"))
+    return deck(f"wake_group_{corner_name}",
+                f"mcml_bias wake-up of {WAKING} of {GROUP} unit gates {corner_name}",
+                Setup(corner(corner_name), GROUP, waking=WAKING, transient=True), control, WAKE_FIGURES)
+
+
+# Standby
+
+def standby_figures():
+    return ["standby_na", "iref_na"] + [f"off_{device}_na" for _, device, _ in STANDBY_DEVICES]
+
+
+def standby_deck():
+    c = corner("tt")
+    control = "\n* read the bias asleep\nop\n" + fig("standby_na", "-i(VDD)*1e9") + fig("iref_na", "i(VIREF)*1e9")
+    for _, device, kind in STANDBY_DEVICES:
+        control += fig(f"off_{device}_na", f"abs(@n.xbias.{device}.nsg13_lv_{kind}[ids])*1e9")
+    return deck("standby_tt", "mcml_bias asleep tt", Setup(c, 1, sleep=f"dc {c.vdd:g}", shunt=False), control,
+                standby_figures())
+
+
+def decks():
+    out = []
+    for corner_name in RANGE_CORNERS:
+        out.append(range_deck(corner_name))
+        for loads in LOADS:
+            out.append(dc_deck(corner_name, loads))
+    for corner_name in SPEC_CORNERS:
+        for loads in LOADS:
+            for loop in BREAKS:
+                out.append(loop_deck(loop, corner_name, loads))
+            for case in STARTS:
+                out.append(start_deck(case, corner_name, loads))
+        out.append(wake_deck(corner_name))
+    for loads in CHECK_LOADS:
+        for loop in BREAKS:
+            out.append(step_deck(loop, CHECK_CORNER, loads))
+    out.append(standby_deck())
+    return out

@@ -1,0 +1,287 @@
+mcml_bias design
+================
+
+mcml_bias drives the two bias nets of every MCML cell. VRFN sets each tail to
+three times IREF, and VRFP sets the loads so that a replica half gate swings
+exactly 3 IREF times an rppd resistor. Both loops are compensated inside the
+cell and hold for anything from one to 200 unit tails on VRFN and VRFP. With
+SLEEP at 1 the cell opens its IREF switch and pulls VRFN and VRFP to VSS. This
+page covers the schematic only (benches/bias/mcml_bias.spice); there is no
+layout yet.
+
+=====  =========  ============================================================
+Pin    Direction  Use
+=====  =========  ============================================================
+IREF   input      10 uA into the cell from a current source on VDD
+SLEEP  input      CMOS; 1 opens the IREF switch and pulls VRFN and VRFP to VSS
+VRFN   bias       gate of every tail
+VRFP   bias       gate of every load
+VDD    supply     Metal1 rail
+VSS    supply     Metal1 rail
+=====  =========  ============================================================
+
+The VRFN loop
+-------------
+
+IREF passes a PMOS switch into MIRROR, the drain of a diode of the tail's
+length (0.64 um, a third of the tail) over a third-size copy of the footer.
+The diode's gate is VRFN itself. An amplifier (XMA1 to XMA4, a PMOS pair with
+a mirror of tail-sized NMOS) compares MIRROR with QTAIL, the tail node of the
+reference branch, and drives VRFN. The diode's drain therefore sits at the
+voltage of the tail node of a gate whose on input is at VDD, and the 1:3
+mirror holds at both corners (9.93 uA in the diode and 29.80 uA in a unit
+gate at tt, 9.75 and 29.30 uA at ss). The amplifier's offset moves MIRROR and
+not VRFN directly.
+
+MIRROR is a high-impedance current node, and with VRFN that would give the
+loop two low poles. XMZ, about 45 kohm (75 kohm at ss) from MIRROR to
+QTAIL, makes MIRROR resistive, so that VRFN carries the only low pole and the
+loop is compensated by its load. Any residual offset of the amplifier now
+moves a current of the offset over 45 kohm, 22 nA for each millivolt or
+0.2 % of IREF. MIRROR sits -0.4, 2.2 and -2.6 mV from QTAIL at tt, ss and ff
+in these runs.
+
+Two devices serve the start. XMST, a follower from VDD with its gate on
+MIRROR, charges VRFN while MIRROR is high and is off once MIRROR is down at the
+tail-node level. XMVS adds to the amplifier's bias current while MIRROR is
+high.
+
+The VRFP loop
+-------------
+
+The replica half gate is one load, one pair device with its gate at VDD, one
+tail and one footer, all at the cell's sizes. The reference branch is the
+same stack with the rppd resistor (0.5 x 22.7 um, 11.66 kohm at tt) in place
+of the load, so that REF sits at VDD minus the unit current times R. The
+amplifier compares ROUT with REF and drives VRFP; a replica output below REF
+lowers VRFP.
+
+The load sits near saturation at this operating point, so 1 mV on VRFP moves
+ROUT by about 7 mV. XMRS, about 25 kohm from ROUT to REF, brings the gain that
+the amplifier sees down to about 2 and leaves room for the amplifier's own
+gain. The amplifier is an NMOS pair into PMOS diode loads whose mirrors drive
+VRFP up through XMB5 and down through XMB6 to XMB8, so that VRFP can go as low
+as 0.15 V at ss. Two offset pairs (XMBU, XMBD) add little current near
+balance and up to half their 30 uA tails for large errors, which shortens the
+slews of a start.
+
+Compensation and sleep
+----------------------
+
+Each net has a MOS capacitor: XMCN (0.86 pF at tt) from VRFN to VSS, and XMCP
+(0.76 pF) from VRFP to SLEEP_N. With one unit tail these set the lowest load,
+and with 200 unit tails the nets' own load dominates: the model gives 3.9 pF
+of tail gates on VRFN and 1.4 pF of load gates on VRFP at tt, before the
+loads' Miller effect. XMCP returns to SLEEP_N
+rather than to VDD, because the rising SLEEP_N of a wake-up then lifts VRFP
+most of the way to its operating point while the loops start; in operation
+SLEEP_N sits at VDD.
+
+The capacitors are thin-oxide MOS devices rather than the kit's MIM. A MOS
+capacitor gives 11.8 fF/um2 in the row's active area, while cap_cmim gives
+1.5 fF/um2 on Metal5 and TopMetal1, where the block routes and where the
+1.6 pF would take about 1070 um2 against the cell's own area of about
+600 um2. Both stay inverted at every corner, XMCN between 0.83 and 0.89 pF
+and XMCP between 0.72 and 0.79 pF.
+
+SLEEP turns the cell off in four places: XMSW opens IREF, XMPM pulls MIRROR
+down, and XMPN and XMPP pull VRFN and VRFP to VSS. The footer copies and XMZ
+take SLEEP_N from the cell's own sleep inverter.
+
+Devices
+-------
+
+======  ================================  ====  ======  ======  =======  =======
+Device  Role                              Type  W (um)  L (um)  Fingers  Gate
+======  ================================  ====  ======  ======  =======  =======
+XMSN    sleep inverter                    NMOS  0.5     0.13    1        SLEEP
+XMSP    sleep inverter                    PMOS  0.7     0.13    1        SLEEP
+XMSW    IREF switch                       PMOS  1.44    0.13    2        SLEEP
+XMD     diode, tail's length              NMOS  0.64    1.3     1        VRFN
+XMDF    footer copy under the diode       NMOS  0.64    0.13    1        SLEEP_N
+XMZ     drain resistor to QTAIL           NMOS  0.3     1.5     1        SLEEP_N
+XMST    start-up follower                 NMOS  3.84    0.13    4        MIRROR
+XMVN    VBP bias from VRFN                NMOS  0.64    1.3     1        VRFN
+XMVS    VBP bias from MIRROR at start-up  NMOS  0.3     1.3     1        MIRROR
+XMVP    VBP diode                         PMOS  2.88    0.5     4        VBP
+XMAT    VRFN amplifier tail               PMOS  5.76    0.5     8        VBP
+XMA1    VRFN amplifier input, MIRROR      PMOS  5.76    0.2     8        MIRROR
+XMA2    VRFN amplifier input, QTAIL       PMOS  5.76    0.2     8        QTAIL
+XMA3    VRFN amplifier mirror             NMOS  0.64    1.3     1        NDIODE
+XMA4    VRFN amplifier mirror, output     NMOS  0.64    1.3     1        NDIODE
+XMRL    replica load                      PMOS  1.44    0.3     2        VRFP
+XMRA    replica pair device, held on      NMOS  3.84    0.13    4        VDD
+XMRT    replica tail                      NMOS  1.92    1.3     2        VRFN
+XMRF    replica footer                    NMOS  1.92    0.13    2        SLEEP_N
+XRREF   reference resistor                rppd  0.5     22.7    -        -
+XMQA    reference pair copy               NMOS  3.84    0.13    4        VDD
+XMQT    reference tail                    NMOS  1.92    1.3     2        VRFN
+XMQF    reference footer                  NMOS  1.92    0.13    2        SLEEP_N
+XMRS    ROUT to REF resistor              PMOS  0.72    0.8     1        VSS
+XMBT    VRFP amplifier tail               NMOS  0.96    1.3     1        VRFN
+XMB1    VRFP amplifier input, ROUT        NMOS  1.92    0.5     2        ROUT
+XMB2    VRFP amplifier input, REF         NMOS  1.92    0.5     2        REF
+XMB3    diode load                        PMOS  1.44    0.5     2        PA
+XMB4    diode load                        PMOS  1.44    0.5     2        PB
+XMB5    VRFP pull-up                      PMOS  1.44    0.5     2        PA
+XMB6    mirror to PC                      PMOS  1.44    0.5     2        PB
+XMB7    PC diode                          NMOS  9.6     1       10       PC
+XMB8    VRFP pull-down                    NMOS  9.6     1       10       PC
+XMBUT   up booster tail                   NMOS  1.92    1.3     2        VRFN
+XMBU1   up booster, ROUT                  NMOS  0.3     0.25    1        ROUT
+XMBU2   up booster, REF, into VDD         NMOS  3.84    0.25    4        REF
+XMBDT   down booster tail                 NMOS  1.92    1.3     2        VRFN
+XMBD1   down booster, REF                 NMOS  0.3     0.25    1        REF
+XMBD2   down booster, ROUT, into VDD      NMOS  3.84    0.25    4        ROUT
+XMCN    VRFN capacitor                    NMOS  7.68    9.5     8        VRFN
+XMCP    VRFP capacitor                    PMOS  7.2     9       10       VRFP
+XMPN    VRFN pull-down                    NMOS  0.3     0.13    1        SLEEP
+XMPM    MIRROR pull-down                  NMOS  0.3     0.13    1        SLEEP
+XMPP    VRFP pull-down                    NMOS  0.3     0.13    1        SLEEP
+======  ================================  ====  ======  ======  =======  =======
+
+The cell has 43 MOS devices and one resistor, with 189 um2 of gate. Every
+NMOS finger is at most 0.96 um and every PMOS finger at most 0.72 um wide. Its
+fingers side by side, at their gate length plus 0.48 um each, take about
+160 um of the NMOS band and 130 um of the PMOS band, so the cell will be
+roughly 160 um long in one row (about 330 sites), and the two capacitors take
+half of that. This is an estimate from the netlist, not a placement. At tt the
+cell draws 234 uA from VDD, IREF included.
+
+Benches
+-------
+
+You run every bench with::
+
+    python benches/bias/run.py
+
+The script writes 36 ngspice decks into build/bias/, one folder each, runs
+them five at a time with one thread each, and writes the tables to
+build/bias/results.rst. On five cores the run takes about 40 s. It exits with
+1 if a row misses or if any deck fails, misses a figure or cannot be judged.
+
+Each deck holds the cell, an IREF source, one mcml_buf_1 and the load. IREF
+comes from a PMOS mirror (2.88/2 um) whose output runs from the bias's own
+VDD, so that the standby figure counts it. The unit gate is the library's
+mcml_buf_1 on its own supply with its inputs at the worst stated levels (high
+at VDD - 60 mV, low at VDD - 260 mV); its swing and supply current are the
+figures that the settling row judges. The other 199 unit gates of a 200-gate
+load are one mcml_buf_1 with every width and finger count multiplied by 199.
+The corners are tt (mos_tt, res_typ, 1.20 V, 25 C), ss (mos_ss, res_wcs,
+1.08 V, 125 C) and, for the VRFP range, ff (mos_ff, res_bcs, 1.32 V, -40 C).
+The cell has no MIM, so the capacitor corner does not enter.
+
+============================  ==================================================================
+Figure                        Bench
+============================  ==================================================================
+swing error                   operating point; VDD minus ROUT against 3 IREF (the current at the
+                              IREF pin) times a copy of the rppd resistor at 30 uA
+VRFP margin                   a copy of the VRFP amplifier's devices, its inputs swept open loop
+                              around REF; the range is where the gain is at least half its peak
+phase margin                  each loop cut where its amplifier drives VRFN or VRFP, Middlebrook's
+                              double injection (a 0 V source and a 0 A source, so the operating
+                              point stays the closed loop's); the lesser of the two loops
+settling                      the slowest of three starts: all nodes at 0 V with the supplies
+                              rising in 1 ns, VRFP held at VDD and let go, and a wake-up of the
+                              bias and every gate by a 50 ps SLEEP edge; the last time the unit
+                              gate's swing or supply current leaves 1 % of its final value
+wake swing                    180 awake unit gates and 20 that wake by a 50 ps SLEEP edge; the
+                              least swing of the awake unit gate
+standby ratio                 the unit gate's supply current awake over the bias's VDD current
+                              asleep, IREF source included
+============================  ==================================================================
+
+Results
+-------
+
+Every row passes at tt and ss with one and with 200 unit gates
+(``python benches/bias/run.py``).
+
+=============  ======  ==========  ===========  ============  ===================
+Row            Corner  Unit gates  Value        Limit         Worst case
+=============  ======  ==========  ===========  ============  ===================
+swing error    tt      1, 200      -1.66 %      within 5 %
+swing error    ss      1, 200      +1.64 %      within 5 %
+VRFP margin    tt      1, 200      292 mV       100 mV        above the low end
+VRFP margin    ss      1, 200      110 mV       100 mV        above the low end
+VRFP margin    ff      1, 200      480 mV       100 mV        below the high end
+phase margin   tt      1           63.5 deg     60 deg        VRFN loop
+phase margin   tt      200         84.8 deg     60 deg        VRFN loop
+phase margin   ss      1           65.2 deg     60 deg        VRFN loop
+phase margin   ss      200         85.5 deg     60 deg        VRFN loop
+settling       tt      1           33.7 ns      200 ns        start from 0 V
+settling       tt      200         175.7 ns     200 ns        wake-up
+settling       ss      1           38.4 ns      200 ns        start from 0 V
+settling       ss      200         166.3 ns     200 ns        wake-up
+wake swing     tt      200         219.8 mV     200 mV
+wake swing     ss      200         246.1 mV     200 mV
+standby ratio  tt      1           12098        1000          2.46 nA asleep
+=============  ======  ==========  ===========  ============  ===================
+
+At the operating point VRFN is 0.609, 0.710 and 0.533 V and VRFP 0.419, 0.259
+and 0.593 V at tt, ss and ff. The regulated swing is 341.4 mV against
+347.1 mV of reference at tt and 389.5 against 383.2 mV at ss. A unit gate at
+the worst stated levels swings 287 mV and draws 29.80 uA at tt, and 307 mV and
+29.30 uA at ss. The VRFP amplifier's range is 0.127 to 0.940 V at tt, 0.150 to
+0.803 V at ss and 0.112 to 1.075 V at ff. The VRFP loop's phase margin is at
+least 88.9 degrees in every case; its unity-gain frequency is 11 MHz with 200
+unit gates and 63 to 81 MHz with one. Most of the swing error at tt is the VRFP
+amplifier's input error: ROUT sits 6.1 mV above REF there and 1.9 mV below
+it at ss.
+
+Second figures
+--------------
+
+========================  ==================  ======================  ===============================================
+Figure                    Point               Bench                   Second figure
+========================  ==================  ======================  ===============================================
+phase margin, VRFN loop   tt, 1 unit gate     63.5 deg (loop gain)    67.7 deg from a 2.78 % overshoot of a 1 % IREF
+                                                                      step, as for a two-pole loop
+phase margin, VRFP loop   tt, 1 unit gate     103.8 deg (loop gain)   no overshoot of a 2 mV reference step, which a
+                                                                      two-pole loop shows from 76 deg up
+settling, VRFN loop       tt, 200 unit gates  60.9 ns (small step)    68.1 ns = ln(100)/(2 pi x 10.8 MHz)
+settling, VRFP loop       tt, 200 unit gates  65.5 ns (small step)    67.3 ns = ln(100)/(2 pi x 10.9 MHz)
+regulated swing           tt                  341.4 mV                347.1 mV = 3 x 9.920 uA x 11.663 kohm, from
+                                                                      260 ohm/sq, 22.7/0.512 squares, 2 x 70 ohm heads
+regulated swing           ss                  389.5 mV                383.7 mV = 3 x 9.775 uA x 13.083 kohm, from
+                                                                      286 ohm/sq and +2.0 % at 125 C
+standby current           tt, asleep          2.463 nA                2.398 nA, the sum of the off currents into VDD;
+                                                                      the boosters' wide halves give 0.82 nA and the
+                                                                      VRFN amplifier's tail 0.46 nA
+========================  ==================  ======================  ===============================================
+
+With one unit gate the VRFP loop's small step settles in 19.5 ns against a
+one-pole estimate of 11.7 ns. Its phase margin there is over 90 degrees, which
+a one-pole loop cannot have, so the estimate does not apply at that point.
+
+What is thin and what is not covered
+------------------------------------
+
+No row misses, but four have little room:
+
+- The VRFP margin at ss is 110 mV. VRFP is 0.259 V there, and the
+  amplifier's range ends at 0.150 V, where its pull-down XMB8 (9.6/1 um)
+  leaves saturation.
+- The VRFN loop's phase margin with one unit gate is 63.5 degrees at tt. It
+  rises with XMCN and falls with XMZ's resistance.
+- Settling with 200 unit gates takes 175.7 ns at tt on wake-up. The unit
+  gate's tail current is within 1 % after 57 ns; the rest is VRFP rising
+  from VSS.
+- The awake gate keeps 219.8 mV at tt while 20 gates wake. These figures do
+  not need the slower footer drive that the plan's Replica bias section
+  allows.
+
+The runs use the schematic, not the extracted netlist, and no mismatch. A
+random offset of the VRFN amplifier moves the tail current by 0.2 % of IREF
+for each millivolt, and one of the VRFP amplifier moves the swing by 1.2 to
+1.5 mV for each millivolt (its own error plus XMRS's load on REF). At ff,
+which no swing row covers, the regulated swing is 290 mV against 312 mV of
+reference (-6.8 %): VRFP is 0.593 V there, far from the amplifier's balance
+point, and with a peak gain of 26 its input sits 13.5 mV off.
+
+The schematic sits in benches/bias/ until the generator can draw the rppd
+resistor and the cell's 43 devices; ``make`` builds every folder under cells/
+as a cell. The specification's mcml_bias rows are not yet wired to these
+benches as [[bench]] entries of the sign-off configuration, because those
+rows are judged on the extracted netlist, and the schematic has not yet been
+put to the design review that the cell needs before it is drawn.

@@ -39,6 +39,7 @@ make test
 | signoff | runs `signoff run` on each group, one target per group (signoff-central) |
 | test | all, then pytest, then pinaccess, then signoff |
 | sizing | reruns the sizing study's benches and writes doc/sizing_tables.rst (not part of test) |
+| bias | runs mcml_bias's benches on its schematic (benches/bias/) and writes build/bias/results.rst (not part of test) |
 | bench-route | times the router of each cell on one core (not part of test) |
 | clean | removes build/ |
 
