@@ -244,3 +244,42 @@ K13   minor     55 of 80 points at 30 uA, not 57 of 120; the extracted table    
 K14   minor     The list of what moves leaves out the logic levels, the slow    Added to "What moves in the plan"
                 sleep inverter's area, VRFP's load and mcml_bias's standby
 ====  ========  ==============================================================  ==============================================================
+
+Review of the mcml_bias schematic
+---------------------------------
+
+The bias schematic (benches/bias/mcml_bias.spice) was put to a fresh reviewer
+that saw only the plan, the schematic and the issue, before any drawing. It
+worked start-up, both loops at 1 and 200 unit tails, sleep and wake-up in its
+own ngspice decks and matched the project's bench figures within a few
+percent (phase margin 64.1 against 63.5 degrees, wake-up of 200 tails 183
+against 175.7 ns at tt). It found no state the cell sticks in and no loop of
+the wrong sense. Every finding is open until the cell is redesigned and drawn.
+
+====  ========  ==============================================================  ==============================================================
+ID    Severity  Failing case                                                    What becomes of it
+====  ========  ==============================================================  ==============================================================
+M1    serious   The loads run at the edge of saturation (replica Vsd 0.340 V    Open. The swing error row is judged at the replica's node;
+                against Vdsat 0.337 V at tt), so a unit gate at the worst       a gate at the worst stated inputs swings 287 mV (tt) against
+                stated inputs swings 17 % (tt) and 21 % (ss) under the          the 347 mV reference. The replica must copy a gate at those
+                reference                                                       inputs, and the loads must sit in triode
+M2    serious   With one unit gate the wake-up overshoots: VRFP reaches 0.692   Open. The 200-tail wake-up meets 200 ns only through XMCP's
+                V against 0.419 V at tt and the tail 36.9 uA, over 34.5 uA      return to SLEEP_N; a stronger VRFP pull-up is to let XMCP
+                                                                                return to VDD
+M3    minor     The reference is 350 mV (tt) and 392 mV (ss), not the plan's    The 350 mV stated swing is the sizing study's choice
+                300 mV; at ss a 5 % error would pass 400 mV                     (doc/sizing.rst). The swing_mv rows are judged at gate
+                                                                                outputs, which swing 307 mV at ss; open until the bias is
+                                                                                judged on gates
+M4    minor     The amplifiers' tails are in triode (XMAT Vsd 0.125 V against   Open: bias them from their own low-overdrive mirror
+                Vdsat 0.225 V at tt)
+M5    minor     XMZ lets an amplifier offset move the tail current: 5 mV        Open: an offset budget, or a DC-blocked path that keeps 60
+                moves it 1.2 % (tt)                                             degrees
+M6    minor     The VRFN loop has 64.1 / 65.5 degrees at one tail, 4 to 5       Open: about 10 degrees more before layout
+                degrees over the limit before extraction
+M7    minor     Entering sleep with 200 tails kicks VRFN to 1.016 V; it takes   Open: wider pull-downs, or a stated minimum sleep time
+                25 ns (tt) to fall under 10 mV
+M8    minor     The VRFP amplifier is a single-stage mirror OTA, not the two-   doc/bias_design.rst is to say so; its range at ss ends at
+                stage amplifier the issue names                                 0.150 V, 110 mV under VRFP
+M9    minor     The cell is about 175 um wide (about 365 sites), most of it     Open: smaller compensation and boosters with less standing
+                the two MOS capacitors; the boosters burn about 60 uA           current
+====  ========  ==============================================================  ==============================================================
