@@ -59,9 +59,10 @@ lowers VRFP.
 The load sits near saturation at this operating point, so 1 mV on VRFP moves
 ROUT by about 7 mV. XMRS, about 25 kohm from ROUT to REF, brings the gain that
 the amplifier sees down to about 2 and leaves room for the amplifier's own
-gain. The amplifier is an NMOS pair into PMOS diode loads whose mirrors drive
-VRFP up through XMB5 and down through XMB6 to XMB8, so that VRFP can go as low
-as 0.15 V at ss. Two offset pairs (XMBU, XMBD) add little current near
+gain. The amplifier is a single-stage mirror OTA, not the two-stage amplifier
+that the plan and the issue name: an NMOS pair into PMOS diode loads whose
+mirrors drive VRFP up through XMB5 and down through XMB6 to XMB8, so that VRFP
+can go as low as 0.15 V at ss (design review M8). Two offset pairs (XMBU, XMBD) add little current near
 balance and up to half their 30 uA tails for large errors, which shortens the
 slews of a start.
 

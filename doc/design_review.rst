@@ -278,8 +278,8 @@ M6    minor     The VRFN loop has 64.1 / 65.5 degrees at one tail, 4 to 5       
                 degrees over the limit before extraction
 M7    minor     Entering sleep with 200 tails kicks VRFN to 1.016 V; it takes   Open: wider pull-downs, or a stated minimum sleep time
                 25 ns (tt) to fall under 10 mV
-M8    minor     The VRFP amplifier is a single-stage mirror OTA, not the two-   doc/bias_design.rst is to say so; its range at ss ends at
-                stage amplifier the issue names                                 0.150 V, 110 mV under VRFP
+M8    minor     The VRFP amplifier is a single-stage mirror OTA, not the two-   doc/bias_design.rst now says so; its range at ss ends at
+                stage amplifier the issue names                                 0.150 V, 110 mV under VRFP; a gain stage is open
 M9    minor     The cell is about 175 um wide (about 365 sites), most of it     Open: smaller compensation and boosters with less standing
                 the two MOS capacitors; the boosters burn about 60 uA           current
 ====  ========  ==============================================================  ==============================================================
