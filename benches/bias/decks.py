@@ -10,7 +10,7 @@ for folder in (ROOT, ROOT / "benches" / "sizing"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-from common import CORNERS, HIGH_DROP, LOW_DROP, fig  # noqa: E402
+from common import CORNERS, HIGH_DROP, LOW_DROP, RANGE_FIGURES, fig, output_range  # noqa: E402
 from fabcml.ngspice import Deck  # noqa: E402
 
 CELL = ROOT / "benches" / "bias" / "mcml_bias.spice"
@@ -354,7 +354,6 @@ def dc_deck(corner_name, loads):
 
 # Amplifier output range
 
-RANGE_FIGURES = ("peak_gain", "range_low_v", "range_high_v", "output_at_minus_v", "output_at_plus_v")
 
 
 def range_deck(corner_name):
@@ -365,21 +364,7 @@ BINN inn 0 v = v(xbias.ref)
 BINP inp 0 v = v(xbias.ref) + v(vd)
 XAMP vrfn inp inn out vdd 0 vrfp_amplifier
 """
-    control = f"""
-* sweep the open-loop transfer
-dc VD {-SWEEP_V:g} {SWEEP_V:g} {SWEEP_STEP:g}
-let slope = abs(deriv(v(out)))
-meas dc peak_gain max slope
-let half_peak = peak_gain/2
-meas dc first_input when slope=half_peak cross=1
-meas dc last_input when slope=half_peak cross=last
-meas dc first_output find v(out) at=first_input
-meas dc last_output find v(out) at=last_input
-meas dc output_at_minus find v(out) at={-SWEEP_V + SWEEP_STEP:g}
-meas dc output_at_plus find v(out) at={SWEEP_V - SWEEP_STEP:g}
-""" + (fig("peak_gain", "peak_gain") + fig("range_low_v", "min(first_output, last_output)")
-       + fig("range_high_v", "max(first_output, last_output)")
-       + fig("output_at_minus_v", "output_at_minus") + fig("output_at_plus_v", "output_at_plus"))
+    control = output_range(SWEEP_V, SWEEP_STEP, inset=SWEEP_STEP)
     return deck(f"range_{corner_name}", f"mcml_bias VRFP amplifier open loop {corner_name}",
                 Setup(corner(corner_name), 1, extra=extra), control, RANGE_FIGURES)
 

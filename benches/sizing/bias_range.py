@@ -1,7 +1,7 @@
 """VRFP against the bias amplifier's range"""
 
-from common import (CANDIDATES, CHOSEN, CORNERS, NMOS_FINGER, PMOS_FINGER, buffer_deck, buffer_figures, deck,
-                    describe, fig, number, size, table)
+from common import (CANDIDATES, CHOSEN, CORNERS, NMOS_FINGER, PMOS_FINGER, RANGE_FIGURES, buffer_deck,
+                    buffer_figures, deck, describe, number, output_range, size, table)
 from fabcml.ngspice import check_range, worst
 
 RANGE_CORNERS = ("tt", "ss", "ff")
@@ -43,22 +43,8 @@ VD vd 0 dc 0
 BP inp 0 v = v(cm) + v(vd)/2
 BN inn 0 v = v(cm) - v(vd)/2
 """
-    control = f"""
-* sweep the open-loop transfer
-dc VD {-SWEEP:g} {SWEEP:g} {STEP:g}
-let slope = abs(deriv(v(out)))
-meas dc peak_gain max slope
-let half_peak = peak_gain/2
-meas dc first_input when slope=half_peak cross=1
-meas dc last_input when slope=half_peak cross=last
-meas dc first_output find v(out) at=first_input
-meas dc last_output find v(out) at=last_input
-meas dc output_at_minus find v(out) at={-SWEEP:g}
-meas dc output_at_plus find v(out) at={SWEEP:g}
-""" + (fig("peak_gain", "peak_gain") + fig("range_low_v", "min(first_output, last_output)")
-       + fig("range_high_v", "max(first_output, last_output)")
-       + fig("output_at_minus_v", "output_at_minus") + fig("output_at_plus_v", "output_at_plus"))
-    required = ("peak_gain", "range_low_v", "range_high_v", "output_at_minus_v", "output_at_plus_v")
+    control = output_range(SWEEP, STEP)
+    required = RANGE_FIGURES
     return deck(f"bias_amplifier_{corner.name}", f"two-stage bias amplifier {corner.name}", corner, body, control,
                 required)
 

@@ -208,6 +208,29 @@ def fig(name, expression):
     return f'let {name} = {expression}\necho "FIG {name} $&{name}"\n'
 
 
+RANGE_FIGURES = ("peak_gain", "range_low_v", "range_high_v", "output_at_minus_v", "output_at_plus_v")
+
+
+def output_range(sweep, step, inset=0.0):
+    """Control lines that take an amplifier's output range from its open-loop transfer out(vd):
+    the outputs where the gain is at least half its peak, and the outputs inset from the sweep's ends."""
+    return f"""
+* sweep the open-loop transfer
+dc VD {-sweep:g} {sweep:g} {step:g}
+let slope = abs(deriv(v(out)))
+meas dc peak_gain max slope
+let half_peak = peak_gain/2
+meas dc first_input when slope=half_peak cross=1
+meas dc last_input when slope=half_peak cross=last
+meas dc first_output find v(out) at=first_input
+meas dc last_output find v(out) at=last_input
+meas dc output_at_minus find v(out) at={-sweep + inset:g}
+meas dc output_at_plus find v(out) at={sweep - inset:g}
+""" + (fig("peak_gain", "peak_gain") + fig("range_low_v", "min(first_output, last_output)")
+       + fig("range_high_v", "max(first_output, last_output)")
+       + fig("output_at_minus_v", "output_at_minus") + fig("output_at_plus_v", "output_at_plus"))
+
+
 def measure(name, expression, at):
     """Control lines that report one figure of a .dc sweep at one sweep value."""
     return (f"let {name}_vector = {expression}\n"
