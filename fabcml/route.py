@@ -701,7 +701,7 @@ def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5
     groups.sort(key=rank)
 
     # Seed every group without clashes, then solve each group exactly in a corridor around its
-    # seed that stays off the nodes of the seeds still to come
+    # seed that leaves out every element that the seeds still to come take or exclude
     seeds, blocked = _negotiate(drawing.cell, grid, terminals, obstacles, groups, pins, NEGOTIATION_ROUNDS, log)
     shapes = []
     solves = []
