@@ -4,7 +4,7 @@ PY := .venv/bin/python
 VENV_STAMP := .venv/.fabcml-installed
 
 CELLS := $(patsubst cells/%/,%,$(wildcard cells/*/))
-SCHEMATICS := $(wildcard cells/*/*.spice)
+SCHEMATICS := $(wildcard cells/*/*.spice) benches/bias/mcml_bias.spice
 SOURCES := $(wildcard fabcml/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -54,7 +54,7 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.spice $$(wildcard cells/$$*/*) $(
 
 # Check the schematics
 netcheck: | $(VENV_STAMP)
-	@echo "netcheck: gate connections in cells/*/*.spice"
+	@echo "netcheck: gate connections in cells/*/*.spice and the bias schematic"
 	$(PY) -m fabcml.netcheck $(SCHEMATICS)
 
 # Check pin access in OpenROAD

@@ -5,9 +5,8 @@ mcml_bias drives the two bias nets of every MCML cell. VRFN sets each tail to
 three times IREF, and VRFP sets the loads so that a replica half gate swings
 exactly 3 IREF times an rppd resistor. Both loops are compensated inside the
 cell and hold for anything from one to 200 unit tails on VRFN and VRFP. With
-SLEEP at 1 the cell opens its IREF switch and pulls VRFN and VRFP to VSS. This
-page covers the schematic only (benches/bias/mcml_bias.spice); there is no
-layout yet.
+SLEEP at 1 the cell opens its IREF switch and pulls VRFN and VRFP to VSS. The
+schematic is cells/mcml_bias/mcml_bias.spice.
 
 =====  =========  ============================================================
 Pin    Direction  Use
@@ -41,15 +40,18 @@ moves a current of the offset over 45 kohm, 22 nA for each millivolt or
 0.2 % of IREF. MIRROR sits -0.4, 2.2 and -2.6 mV from QTAIL at tt, ss and ff
 in these runs.
 
-Two devices serve the start. XMST, a follower from VDD with its gate on
+Two devices serve the start. XMST, a follower from SLEEP_N with its gate on
 MIRROR, charges VRFN while MIRROR is high and is off once MIRROR is down at the
-tail-node level. XMVS adds to the amplifier's bias current while MIRROR is
+tail-node level. Its drain is SLEEP_N rather than VDD, because an NMOS drain
+on VDD would need Metal1 across the row; SLEEP_N sits at VDD while the cell is
+awake, and its start-up current drops SLEEP_N by up to 77 mV (tt) and 122 mV
+(ss) while it flows (design review N5). XMVS adds to the amplifier's bias current while MIRROR is
 high.
 
 The VRFP loop
 -------------
 
-The replica half gate is one load, one pair device with its gate at VDD, one
+The replica half gate is one load, one pair device held on by SLEEP_N, one
 tail and one footer, all at the cell's sizes. The reference branch is the
 same stack with the rppd resistor (0.5 x 22.7 um, 11.66 kohm at tt) in place
 of the load, so that REF sits at VDD minus the unit current times R. The
@@ -57,7 +59,8 @@ amplifier compares ROUT with REF and drives VRFP; a replica output below REF
 lowers VRFP.
 
 The load sits near saturation at this operating point, so 1 mV on VRFP moves
-ROUT by about 7 mV. XMRS, about 25 kohm from ROUT to REF, brings the gain that
+ROUT by about 7 mV. XMRS, a PMOS whose gate sits on the replica's footer node a few tens of
+millivolts above VSS, about 25 kohm from ROUT to REF, brings the gain that
 the amplifier sees down to about 2 and leaves room for the amplifier's own
 gain. The amplifier is a single-stage mirror OTA, not the two-stage amplifier
 that the plan and the issue name: an NMOS pair into PMOS diode loads whose
@@ -101,7 +104,7 @@ XMSW    IREF switch                       PMOS  1.44    0.13    2        SLEEP
 XMD     diode, tail's length              NMOS  0.64    1.3     1        VRFN
 XMDF    footer copy under the diode       NMOS  0.64    0.13    1        SLEEP_N
 XMZ     drain resistor to QTAIL           NMOS  0.3     1.5     1        SLEEP_N
-XMST    start-up follower                 NMOS  3.84    0.13    4        MIRROR
+XMST    start-up follower from SLEEP_N    NMOS  3.84    0.13    4        MIRROR
 XMVN    VBP bias from VRFN                NMOS  0.64    1.3     1        VRFN
 XMVS    VBP bias from MIRROR at start-up  NMOS  0.3     1.3     1        MIRROR
 XMVP    VBP diode                         PMOS  2.88    0.5     4        VBP
@@ -111,14 +114,14 @@ XMA2    VRFN amplifier input, QTAIL       PMOS  5.76    0.2     8        QTAIL
 XMA3    VRFN amplifier mirror             NMOS  0.64    1.3     1        NDIODE
 XMA4    VRFN amplifier mirror, output     NMOS  0.64    1.3     1        NDIODE
 XMRL    replica load                      PMOS  1.44    0.3     2        VRFP
-XMRA    replica pair device, held on      NMOS  3.84    0.13    4        VDD
+XMRA    replica pair device, held on      NMOS  3.84    0.13    4        SLEEP_N
 XMRT    replica tail                      NMOS  1.92    1.3     2        VRFN
 XMRF    replica footer                    NMOS  1.92    0.13    2        SLEEP_N
 XRREF   reference resistor                rppd  0.5     22.7    -        -
-XMQA    reference pair copy               NMOS  3.84    0.13    4        VDD
+XMQA    reference pair copy               NMOS  3.84    0.13    4        SLEEP_N
 XMQT    reference tail                    NMOS  1.92    1.3     2        VRFN
 XMQF    reference footer                  NMOS  1.92    0.13    2        SLEEP_N
-XMRS    ROUT to REF resistor              PMOS  0.72    0.8     1        VSS
+XMRS    ROUT to REF resistor              PMOS  0.72    0.8     1        RFOOT
 XMBT    VRFP amplifier tail               NMOS  0.96    1.3     1        VRFN
 XMB1    VRFP amplifier input, ROUT        NMOS  1.92    0.5     2        ROUT
 XMB2    VRFP amplifier input, REF         NMOS  1.92    0.5     2        REF
@@ -196,39 +199,50 @@ Results
 -------
 
 Every row passes at tt and ss with one and with 200 unit gates
-(``python benches/bias/run.py``).
+(``python benches/bias/run.py``, that is ``make bias``, 36 decks in 64 s on 3
+cores).
 
 =============  ======  ==========  ===========  ============  ===================
 Row            Corner  Unit gates  Value        Limit         Worst case
 =============  ======  ==========  ===========  ============  ===================
-swing error    tt      1, 200      -1.66 %      within 5 %
-swing error    ss      1, 200      +1.64 %      within 5 %
+swing error    tt      1, 200      -1.64 %      within 5 %
+swing error    ss      1, 200      +1.63 %      within 5 %
 VRFP margin    tt      1, 200      292 mV       100 mV        above the low end
 VRFP margin    ss      1, 200      110 mV       100 mV        above the low end
 VRFP margin    ff      1, 200      480 mV       100 mV        below the high end
-phase margin   tt      1           63.5 deg     60 deg        VRFN loop
-phase margin   tt      200         84.8 deg     60 deg        VRFN loop
-phase margin   ss      1           65.2 deg     60 deg        VRFN loop
-phase margin   ss      200         85.5 deg     60 deg        VRFN loop
-settling       tt      1           33.7 ns      200 ns        start from 0 V
-settling       tt      200         175.7 ns     200 ns        wake-up
-settling       ss      1           38.4 ns      200 ns        start from 0 V
-settling       ss      200         166.3 ns     200 ns        wake-up
-wake swing     tt      200         219.8 mV     200 mV
-wake swing     ss      200         246.1 mV     200 mV
-standby ratio  tt      1           12098        1000          2.46 nA asleep
+phase margin   tt      1           61.9 deg     60 deg        VRFN loop
+phase margin   tt      200         84.6 deg     60 deg        VRFN loop
+phase margin   ss      1           63.5 deg     60 deg        VRFN loop
+phase margin   ss      200         85.2 deg     60 deg        VRFN loop
+settling       tt      1           34.0 ns      200 ns        start from 0 V
+settling       tt      200         173.4 ns     200 ns        wake-up
+settling       ss      1           39.5 ns      200 ns        start from 0 V
+settling       ss      200         166.4 ns     200 ns        wake-up
+wake swing     tt      200         220.0 mV     200 mV
+wake swing     ss      200         246.2 mV     200 mV
+standby ratio  tt      1           13030        1000          2.29 nA asleep
 =============  ======  ==========  ===========  ============  ===================
 
 At the operating point VRFN is 0.609, 0.710 and 0.533 V and VRFP 0.419, 0.259
 and 0.593 V at tt, ss and ff. The regulated swing is 341.4 mV against
-347.1 mV of reference at tt and 389.5 against 383.2 mV at ss. A unit gate at
+347.1 mV of reference at tt and 389.4 against 383.2 mV at ss. A unit gate at
 the worst stated levels swings 287 mV and draws 29.80 uA at tt, and 307 mV and
 29.30 uA at ss. The VRFP amplifier's range is 0.127 to 0.940 V at tt, 0.150 to
 0.803 V at ss and 0.112 to 1.075 V at ff. The VRFP loop's phase margin is at
-least 88.9 degrees in every case; its unity-gain frequency is 11 MHz with 200
-unit gates and 63 to 81 MHz with one. Most of the swing error at tt is the VRFP
-amplifier's input error: ROUT sits 6.1 mV above REF there and 1.9 mV below
+least 89.0 degrees in every case; its unity-gain frequency is 11 to 12 MHz with
+200 unit gates and 62 to 83 MHz with one. Most of the swing error at tt is the
+VRFP amplifier's input error: ROUT sits 6.1 mV above REF there and 1.9 mV below
 it at ss.
+
+Sign-off runs the same figures through its own bench, ``[[bench]] mcml_bias``
+in signoff/central.toml, which writes its decks from the netlist that
+``signoff`` gives (benches/bias/signoff_bench.py). Until the cell is drawn that
+netlist is the bias's schematic with mcml_buf_1 extracted as the unit gate,
+and every row passes as its ROW/schematic item: swing error 1.64 % (tt), VRFP
+margin 109.65 mV (ss), phase margin 61.96 degrees (tt, one unit gate),
+settling 182.78 ns (tt, 200 unit gates), wake swing 218.58 mV (tt) and standby
+ratio 13030 (tt). The extracted buffer's wiring is what makes the settling
+9 ns slower than in ``make bias``, which uses the buffer's schematic.
 
 Second figures
 --------------
@@ -236,22 +250,22 @@ Second figures
 ========================  ==================  ======================  ===============================================
 Figure                    Point               Bench                   Second figure
 ========================  ==================  ======================  ===============================================
-phase margin, VRFN loop   tt, 1 unit gate     63.5 deg (loop gain)    67.7 deg from a 2.78 % overshoot of a 1 % IREF
+phase margin, VRFN loop   tt, 1 unit gate     61.9 deg (loop gain)    66.7 deg from a 3.45 % overshoot of a 1 % IREF
                                                                       step, as for a two-pole loop
-phase margin, VRFP loop   tt, 1 unit gate     103.8 deg (loop gain)   no overshoot of a 2 mV reference step, which a
+phase margin, VRFP loop   tt, 1 unit gate     101.6 deg (loop gain)   no overshoot of a 2 mV reference step, which a
                                                                       two-pole loop shows from 76 deg up
-settling, VRFN loop       tt, 200 unit gates  60.9 ns (small step)    68.1 ns = ln(100)/(2 pi x 10.8 MHz)
-settling, VRFP loop       tt, 200 unit gates  65.5 ns (small step)    67.3 ns = ln(100)/(2 pi x 10.9 MHz)
+settling, VRFN loop       tt, 200 unit gates  60.6 ns (small step)    68.1 ns = ln(100)/(2 pi x 10.8 MHz)
+settling, VRFP loop       tt, 200 unit gates  64.5 ns (small step)    66.2 ns = ln(100)/(2 pi x 11.1 MHz)
 regulated swing           tt                  341.4 mV                347.1 mV = 3 x 9.920 uA x 11.663 kohm, from
                                                                       260 ohm/sq, 22.7/0.512 squares, 2 x 70 ohm heads
-regulated swing           ss                  389.5 mV                383.7 mV = 3 x 9.775 uA x 13.083 kohm, from
+regulated swing           ss                  389.4 mV                383.7 mV = 3 x 9.775 uA x 13.083 kohm, from
                                                                       286 ohm/sq and +2.0 % at 125 C
-standby current           tt, asleep          2.463 nA                2.398 nA, the sum of the off currents into VDD;
+standby current           tt, asleep          2.287 nA                2.211 nA, the sum of the off currents into VDD;
                                                                       the boosters' wide halves give 0.82 nA and the
                                                                       VRFN amplifier's tail 0.46 nA
 ========================  ==================  ======================  ===============================================
 
-With one unit gate the VRFP loop's small step settles in 19.5 ns against a
+With one unit gate the VRFP loop's small step settles in 19.3 ns against a
 one-pole estimate of 11.7 ns. Its phase margin there is over 90 degrees, which
 a one-pole loop cannot have, so the estimate does not apply at that point.
 
@@ -263,12 +277,13 @@ No row misses, but four have little room:
 - The VRFP margin at ss is 110 mV. VRFP is 0.259 V there, and the
   amplifier's range ends at 0.150 V, where its pull-down XMB8 (9.6/1 um)
   leaves saturation.
-- The VRFN loop's phase margin with one unit gate is 63.5 degrees at tt. It
+- The VRFN loop's phase margin with one unit gate is 61.9 degrees at tt. It
   rises with XMCN and falls with XMZ's resistance.
-- Settling with 200 unit gates takes 175.7 ns at tt on wake-up. The unit
+- Settling with 200 unit gates takes 173.4 ns at tt on wake-up (182.8 ns
+  with the extracted buffer as the unit gate). The unit
   gate's tail current is within 1 % after 57 ns; the rest is VRFP rising
   from VSS.
-- The awake gate keeps 219.8 mV at tt while 20 gates wake. These figures do
+- The awake gate keeps 220.0 mV at tt while 20 gates wake. These figures do
   not need the slower footer drive that the plan's Replica bias section
   allows.
 
@@ -280,9 +295,22 @@ which no swing row covers, the regulated swing is 290 mV against 312 mV of
 reference (-6.8 %): VRFP is 0.593 V there, far from the amplifier's balance
 point, and with a peak gain of 26 its input sits 13.5 mV off.
 
-The schematic sits in benches/bias/ until the generator can draw the rppd
-resistor and the cell's 43 devices; ``make`` builds every folder under cells/
-as a cell. The specification's mcml_bias rows are not yet wired to these
-benches as [[bench]] entries of the sign-off configuration, because those
-rows are judged on the extracted netlist, and the schematic has not yet been
-put to the design review that the cell needs before it is drawn.
+Layout
+------
+
+The cell is not drawn yet. The generator can draw everything it holds: the
+rppd resistor in the PMOS band with its body on VDD, the two MOS capacitors
+as long-gate devices, the 44 devices in one row in the order that
+benches/bias/hints.toml gives, and wires on Metal3. The placement is 173.28 um
+long (361 sites, 655 um2, 90 times sg13g2_buf_1), with 0.69 um between
+unshared blocks; the NMOS row sets the length, and the two capacitors take
+79 and 94 um of it. The router does not finish: with Metal1 and Metal2 alone
+the seeds of its 30 nets keep 150 to 600 elements contested, and with Metal3,
+Metal2 combs on NAMP, SLEEP_N, PC, VRFP, QTAIL and RTAIL and the repair of
+plan change R7, the groups ROUT and VRFP#3 lift each other in turn near the
+replica and the VRFP amplifier. The schematic therefore sits in benches/bias/,
+because ``make`` builds every folder under cells/ as a cell. To try the layout
+yourself, put mcml_bias.spice, mcml_bias.v and hints.toml from benches/bias/
+into a folder CELLS/mcml_bias/ and run::
+
+    python -m fabcml build mcml_bias --cells CELLS --out build/bias_layout

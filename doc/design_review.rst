@@ -281,5 +281,69 @@ M7    minor     Entering sleep with 200 tails kicks VRFN to 1.016 V; it takes   
 M8    minor     The VRFP amplifier is a single-stage mirror OTA, not the two-   doc/bias_design.rst now says so; its range at ss ends at
                 stage amplifier the issue names                                 0.150 V, 110 mV under VRFP; a gain stage is open
 M9    minor     The cell is about 175 um wide (about 365 sites), most of it     Open: smaller compensation and boosters with less standing
-                the two MOS capacitors; the boosters burn about 60 uA           current
+                the two MOS capacitors; the boosters burn about 60 uA           current. The placement is 173.28 um (361 sites)
+====  ========  ==============================================================  ==============================================================
+
+Review of the layout changes for mcml_bias
+------------------------------------------
+
+The changes P3 to P5, R6 and R7 of doc/plan_changes.rst were put to a fresh
+reviewer that saw only the plan, the proposed text and the issue. It worked
+the cases named below with the kit's rule values, its DRC and LVS decks, the
+rppd model and the sg13g2 platform of the OpenROAD flow, and ran two small
+ngspice decks. IDs N1 to N9 are its findings F1 to F9, renamed to keep them
+apart from the earlier F rows.
+
+====  ========  ==============================================================  ==============================================================
+ID    Severity  Failing case                                                    What becomes of it
+====  ========  ==============================================================  ==============================================================
+N1    serious   A signal pin's Metal2 stub cannot leave the row past the        Fixed. An access pad also keeps Via2 and Metal3 of any net
+                straps, so the block router needs Metal3 over the pin; Metal3   away, and the LEF's OBS is the drawn Metal3 only. ``make
+                OBS over the whole cell, or cell Metal3 over the pad, blocks    pinaccess`` judges every built LEF; mcml_bias has none yet
+                it
+N2    serious   A Via1 and a Via2 one row apart leave 0.142 um2 of Metal2,      Fixed. A Via1 and a Via2 are kept as far apart as two Via1
+                under the 0.144 um2 least area                                  (0.22 um between the cuts), which leaves at least 0.154 um2
+N3    serious   A Metal3 row within 0.24 um of a rail meets the wide Metal3 of  Fixed. Metal3 and Via2 use only the rows from 0.70 to 3.08 um
+                the power grid's via stacks on the rails
+N4    serious   Refusing a gate on VDD or VSS also refuses the dummies that     Open. No cell drawn so far has such a dummy; the generator
+                AND2 needs; a dummy gated by SLEEP pulls Y to 84 mV in sleep    must tie a gate to its own row's rail before mcml_and2_1
+N5    minor     XMST's drain on SLEEP_N takes start-up current through the      Accepted. XMST is off once MIRROR is down, so the drop lasts
+                sleep inverter: SLEEP_N drops 77 mV (tt) and 122 mV (ss)        through the start only. The three starts of the settling row
+                while it conducts                                               include it
+N6    minor     Rppd.c is exact, so a check of its minimum alone would pass a   Covered. tests/test_check.py fails Rppd.c at 0.195 and at
+                0.25 um contact; EXTB.c written as a plain distance would flag  0.205 um, and EXTB.c is a separation, so an EXTBlock inside
+                the resistor inside the row's pSD                               the row's pSD passes the checker and the kit's deck
+N7    minor     In the NMOS band the block has 60 nm of slack between the two   Fixed. The drawing refuses a block outside 0.49 to 1.45 um in
+                pSD rows, and a body wider than 0.56 um cannot fit              the NMOS band and 2.44 to 3.43 um in the PMOS band
+N8    minor     A row order that puts two mirror pairs side by side can never   Open. The placer reports INFEASIBLE without naming the pair.
+                be mirrored about one axis                                      No cell gives both an order and pairs
+N9    minor     A pair group whose one net meets routed metal is seeded again   Open. mcml_bias has no pairs. A repair seeds a pair's nets
+                with a detour that its partner's corridor lacks                 together only through the pair's own seed search
+====  ========  ==============================================================  ==============================================================
+
+The Metal2 combs and the rip-up of R7 went to a second fresh reviewer after
+the fixes above. It worked the comb geometry on every routing row and the
+order of events of a repair. IDs O1 to O7 are its findings F1 to F7.
+
+====  ========  ==============================================================  ==============================================================
+ID    Severity  Failing case                                                    What becomes of it
+====  ========  ==============================================================  ==============================================================
+O1    serious   A comb on a strap's row, or two combs of different nets that    Fixed. A comb may sit on y = 1.015 or 2.75 um only, and the
+                overlap on one row, shorts two nets; the checker has no nets    build refuses two combs that come within the Metal2 space on
+                                                                                one row. The kit's LVS in signoff is still the check of nets
+O2    serious   A comb across a strip of another net leaves that strip no       Open. The build then fails with the group's name after its
+                Via1 site in its band, so it must leave on Metal1 through the   lifts. In mcml_bias the NDIODE and VRFN strips under the NAMP
+                gates' channel                                                  comb leave that way
+O3    serious   Three groups whose only joint answer needs a lifted group       Open. The lifts are capped at 20 in a cell, so the build ends
+                routed before another repeat the same lifts                     with the group's name; a repeated state is not detected
+O4    minor     The order in which lifted groups are routed again is not        Covered. They are routed again in the order in which they were
+                stated                                                          routed, right after the group that lifted them; no set or hash
+                                                                                decides an order
+O5    minor     A model that ends without a proof is answered by lifting,       Open. Lifting frees elements only where routed metal stood
+                which does not make it smaller; a converged negotiation gets
+                no repair
+O6    minor     A comb on rows 1.15, 1.48, 2.45 or 2.70 puts its pad off the    Fixed with O1
+                strip or too near a gate pad
+O7    minor     A comb over one strip leaves a Metal2 pad under its least area  Covered. A comb needs two strips of its net; the checker's
+                                                                                M2.d rule checks the least area
 ====  ========  ==============================================================  ==============================================================

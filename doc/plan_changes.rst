@@ -25,6 +25,31 @@ P2. The gate contact of any other device sits over an unshared end region,
 preferring one on a supply net, or over the first finger of a gate of 0.5 um
 or longer, or else over the middle of the device.
 
+P3. A cell's hints may give the order of the devices in each row
+(``order = {n = [...], p = [...]}``), each device of the row exactly once. The
+placer keeps that order and still chooses flips, shared diffusion and gaps,
+minimising width, then breaks, then wire span, and must still prove
+optimality. mcml_bias has such an order, because the model of its 44 devices
+in free order ends FEASIBLE, not OPTIMAL, within its limit.
+
+P4. An NMOS source or drain on VDD, or a PMOS one on VSS, is drawn as a Metal1
+strip across the whole row to that rail. The placer keeps the other row's
+blocks 0.27 um from such a strip (half its width, the Metal1 space and 10 nm of
+gate pad overhang), and a device with a gate under 0.5 um keeps one unshared
+end that is not on that rail, for its gate contact. A MOS gate on VDD or VSS
+is refused, because the router does not route the supplies. A gate that sits
+at a rail while the cell is awake takes SLEEP_N or SLEEP instead.
+
+P5. The generator draws the kit's rppd resistor from plain rectangles, its
+body along x: a PolyRes body under SalBlock, one pSD and EXTBlock rectangle
+0.2 um past the body's sides and 0.18 um past its heads, GatPoly heads with one
+square contact each at exactly 0.2 um from the SalBlock (Rppd.c), and Metal1
+head pads. The block is the body length plus 1.22 um long and takes a
+device's place in a row: in the NMOS band with its body on VSS, or in the
+PMOS band, inside the row's NWell and pSD, with its body on VDD. It never
+shares diffusion. The independent checker has the SalBlock, EXTBlock and rppd
+rules.
+
 Routing
 -------
 
@@ -66,6 +91,35 @@ columns, the offered tracks and the rows listed in fabcml/build.py, not one on
 the kit's pitches. A test gives a group a limit that no solve can meet and
 expects the build to fail, and benches/route/bench.py times the router of
 each cell on one core.
+
+R6. A cell's hints may raise the router's top layer to Metal3, with Via2
+between Metal2 and Metal3, on the same grid. Only mcml_bias does so: with
+Metal1 and Metal2 alone its 30 nets do not fit, because the gate pads block
+most Metal1 rows of the channel and Metal2 carries two rows there and one in
+each band. Metal3 and Via2 use only the rows from 0.70 to 3.08 um, clear of
+the power grid's via stacks on the rails. A Via1 and a Via2 stay as far apart
+as two Via1, so that the Metal2 between them keeps its least area. The drawn
+Metal3 is LEF OBS, and an access pad keeps Via2 and Metal3 away as well as
+Via1 and Metal2, so that the block router can leave a pin on Metal3. The
+checker has the Via2 and Metal3 rules.
+
+R7. A strap net (VRFN, VRFP) is routed as one group for each cluster of its
+terminals (terminals more than 2 um apart start a new cluster), each joined
+to the strap alone. A cell's hints may join the strips of a net in named
+devices by a Metal2 comb on one routing row, which the router then takes as
+one terminal. When the negotiation of R4 still leaves elements contested
+after the cell's rounds (route_rounds, 30 unless a hint says otherwise), the
+build goes on instead of failing. Before each solve, a group whose seed meets
+metal that earlier groups have routed is seeded again around it, with the
+elements that later seeds hold made dearer. A group that finds no route
+beside the later seeds is solved in its corridor without regard to them. A
+group that still finds no route, or whose model ends without a proof, lifts
+the routed groups that its seed on the bare grid meets, is routed, and the
+lifted groups are routed again after it, in the order in which they were
+routed, at most 20 times in a cell. Where that seed meets no routed group,
+the group is solved in a corridor of three steps around it. Every
+kept solve ends OPTIMAL. When the negotiation ends with nothing contested,
+none of this happens.
 
 R5. Every signal pin (every port but VDD, VSS, VRFN and VRFP) gets an access
 pad: a Metal1 square of 0.29 um centred on a Metal2 track of the kit's tech

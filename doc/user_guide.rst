@@ -26,7 +26,9 @@ VRFP strap  Metal2           3.12 to 3.32
 VDD rail    Metal1           3.56 to 4.00
 ==========  ===============  =====================================================
 
-The straps keep 0.24 um from the rails. Metal2 that a supply via stack leaves
+An NMOS finger sits at the top of its band, under the gate pads, unless it is
+narrower than 0.5 um: then its contact cannot sit below the gate pads, and the
+finger sits on the band's floor instead. The straps keep 0.24 um from the rails. Metal2 that a supply via stack leaves
 on a rail can be wider than 0.39 um, and then needs that space.
 
 mcml_buf_1
@@ -70,6 +72,32 @@ and 287 mV at the worst stated input levels, and a tail of 29.64 and 28.52 uA
 The layout is 11.04 um wide (23 sites) and 3.78 um high, 41.73 um². The kit's
 sg13g2_buf_1 is 1.92 um wide, 7.26 um². These figures come from ``make``.
 
+mcml_bias
+---------
+
+mcml_bias drives VRFN and VRFP for every cell on its straps. VRFN sets each
+unit tail to three times IREF, and VRFP sets the loads so that a replica half
+gate swings three times IREF times its rppd resistor, 350 mV at tt with a
+10 uA IREF. doc/bias_design.rst describes the circuit and its benches.
+
+======  =========  ==============================================================
+Pin     Direction  Use
+======  =========  ==============================================================
+IREF    input      10 uA into the cell, from a current source on VDD
+SLEEP   input      CMOS; 1 opens the IREF switch and pulls VRFN and VRFP to VSS
+VRFN    bias       gate of every tail, Metal2 strap
+VRFP    bias       gate of every load, Metal2 strap
+VDD     supply     Metal1 rail
+VSS     supply     Metal1 rail
+======  =========  ==============================================================
+
+One mcml_bias holds from one to 200 unit tails. The cells on one bias may
+sleep and wake in groups, but no more than 20 unit tails may wake together:
+the wake-swing row is measured with 20 of 200 unit tails waking while the
+other 180 work, and an awake gate then keeps at least 200 mV of swing. Give
+each group of more than 20 unit tails its own SLEEP net, and wake the groups
+one after the other.
+
 Pin access
 ----------
 
@@ -82,6 +110,36 @@ cells, at seven x offsets and in four orientations, and runs OpenROAD's
 pin_access under the tech LEF's tracks and under the ihp-sg13g2 platform's own
 tracks; any pin without an access point fails it. VRFN and VRFP are reached
 through their straps.
+
+Describing a cell
+-----------------
+
+A cell is a folder in cells/ with its SPICE schematic, its Verilog function
+and an optional hints.toml. The schematic holds sg13_lv_nmos and
+sg13_lv_pmos devices with their fingers as ng, and rppd resistors, whose body
+terminal (the third node) must be VSS for a body in the NMOS band or VDD for
+one in the PMOS band, inside the well. A gate may not sit on VDD or VSS,
+because the router does not route the supplies: a gate that sits at a rail
+while the cell is awake takes SLEEP_N or SLEEP. An NMOS source or drain on
+VDD, or a PMOS one on VSS, is drawn as a Metal1 strip across the row, and the
+placer keeps the other row's devices 0.27 um clear of it.
+
+============  ==================================================================================================
+Hint          Use
+============  ==================================================================================================
+pairs         device pairs drawn as mirror images about one axis
+order         the devices of each row, left to right (``n = [...]``, ``p = [...]``)
+gap           the least space between unshared blocks, nm (default 210)
+top_layer     the router's top layer, Metal2 (default) or Metal3
+combs         Metal2 combs that join a net's strips in named devices, on y = 1.015 (NMOS) or 2.75 um (PMOS)
+route_order   nets routed first, in this order
+route_rounds  negotiation rounds before the routing is repaired in turn (default 30)
+place_limit   the placer's deterministic time limit (default 20)
+route_limit   each routing model's deterministic time limit (default 5)
+============  ==================================================================================================
+
+A cell's Metal3 is LEF OBS, so use it only where Metal1 and Metal2 cannot
+carry the nets; today that is mcml_bias alone.
 
 Sleep
 -----

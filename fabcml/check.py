@@ -31,19 +31,32 @@ LAYERS = {
     "nsd": "nSD.drawing",
     "psd": "pSD.drawing",
     "nwell": "NWell.drawing",
+    "polyres": "PolyRes.drawing",
+    "salblock": "SalBlock.drawing",
+    "extblock": "EXTBlock.drawing",
     "metal1": "Metal1.drawing",
     "via1": "Via1.drawing",
     "metal2": "Metal2.drawing",
+    "via2": "Via2.drawing",
+    "metal3": "Metal3.drawing",
 }
 
 # Shapes on these purposes carry no mask data for the rules below
 ANNOTATION_PURPOSES = ("pin", "text", "label", "boundary")
 
 # Rule name and the rule table keys it reads. Cnt.g is a pure containment
-# rule and has no value. The table has no key for M2.c1, so it reads Vn_c1,
-# the endcap enclosure that the kit gives every metal from Metal2 up. The
+# rule and has no value. The table has no key for M2.c1 or M3.c1, so they
+# read Vn_c1, the endcap enclosure that the kit gives every metal from
+# Metal2 up. Via2 reads the Vn keys of every via from Via2 up, and Metal3
+# the Mn keys it shares with Metal2. The kit sets no rule between Via1 and
+# Via2, so a Via2 may sit on a Via1. The wide-line spaces (Mn.e, Mn.f) and
+# the via array spaces (V1.b1, V2.b1) are not checked on any level. The
 # ThickGateOx variants (pSD.i1, pSD.j1, NW.f1) are left out because a cell
-# with ThickGateOx shapes is refused as an unmodelled layer.
+# with ThickGateOx shapes is refused as an unmodelled layer. Of the poly
+# resistors only rppd is modelled, and a cell that holds another is refused.
+# As in the kit deck, Rppd.b and pSD.n are one check on the resistor body
+# alone, and Rppd.e measures the SalBlock over the body, which is the body
+# itself, so a narrow body fails Rppd.e as well as Rppd.a.
 RULES = {
     "Act.a": ("Act_a",),
     "Act.b": ("Act_b",),
@@ -67,11 +80,25 @@ RULES = {
     "pSD.d1": ("pSD_d1",),
     "pSD.i": ("pSD_i",),
     "pSD.j": ("pSD_j",),
+    "pSD.n": ("pSD_n",),
     "NW.a": ("NW_a",),
     "NW.c": ("NW_c",),
     "NW.d": ("NW_d",),
     "NW.e": ("NW_e",),
     "NW.f": ("NW_f",),
+    "EXTB.a": ("EXTB_a",),
+    "EXTB.b": ("EXTB_b",),
+    "EXTB.c": ("EXTB_c",),
+    "Sal.a": ("Sal_a",),
+    "Sal.b": ("Sal_b",),
+    "Sal.c": ("Sal_c",),
+    "Sal.d": ("Sal_d",),
+    "Sal.e": ("Sal_e",),
+    "Rppd.a": ("Rppd_a",),
+    "Rppd.b": ("Rppd_b",),
+    "Rppd.c": ("Rppd_c",),
+    "Rppd.d": ("Rppd_d",),
+    "Rppd.e": ("Rppd_e",),
     "M1.a": ("M1_a",),
     "M1.b": ("M1_b",),
     "M1.c": ("M1_c",),
@@ -86,7 +113,22 @@ RULES = {
     "M2.c": ("Mn_c",),
     "M2.c1": ("Vn_c1",),
     "M2.d": ("Mn_d",),
+    "V2.a": ("Vn_a",),
+    "V2.b": ("Vn_b",),
+    "V2.c": ("Vn_c",),
+    "V2.c1": ("Vn_c", "Vn_c1"),
+    "M3.a": ("Mn_a",),
+    "M3.b": ("Mn_b",),
+    "M3.c": ("Mn_c",),
+    "M3.c1": ("Vn_c1",),
+    "M3.d": ("Mn_d",),
 }
+
+# Via level: via, metal below, metal above, via rule, metal rule, key prefix
+VIA_LEVELS = (
+    ("via1", "metal1", "metal2", "V1", "M2", "V1"),
+    ("via2", "metal2", "metal3", "V2", "M3", "Vn"),
+)
 
 AREA_KEYS = ("M1_d", "Mn_d")
 
@@ -114,9 +156,16 @@ def _overlap_length(first, second):
     return max(0, high - low) / math.sqrt(length2)
 
 
+def _not_crossing(pair):
+    """Drop the points where a via edge crosses a metal edge, as the kit's M2.c and M3.c do."""
+    # A via off its metal fails the endcap rule instead.
+    return pair.distance() > 0 or _overlap_length(pair.first, pair.second) > 0
+
+
 class Checker:
     def __init__(self, layout, cell, tech):
         self.dbu = layout.dbu
+        self.cell_name = cell.name
         self.tech = tech
         self.values = self._read_values()
         self.shapes = self._read_layers(layout, cell)
@@ -207,12 +256,16 @@ class Checker:
         for polygon in region.each():
             self.add(rule, f"{what} at {self._where(polygon.bbox())}")
 
+    def region(self, layer):
+        """Return the shapes of a layer name, or a derived region as it is."""
+        return self.shapes[layer] if isinstance(layer, str) else layer
+
     def width(self, rule, key, layer, what):
-        pairs = self.shapes[layer].width_check(self.value(key), metrics=EUCLIDIAN, zero_distance_mode=TOUCHING)
+        pairs = self.region(layer).width_check(self.value(key), metrics=EUCLIDIAN, zero_distance_mode=TOUCHING)
         self.pairs(rule, key, f"{what} width", pairs)
 
     def space(self, rule, key, layer, what):
-        pairs = self.shapes[layer].space_check(self.value(key), metrics=EUCLIDIAN, zero_distance_mode=TOUCHING)
+        pairs = self.region(layer).space_check(self.value(key), metrics=EUCLIDIAN, zero_distance_mode=TOUCHING)
         self.pairs(rule, key, f"{what} space", pairs)
 
     def enclosed(self, rule, key, inner, outer, what, metric=EUCLIDIAN, keep=None, **options):
@@ -257,7 +310,8 @@ class Checker:
         shapes = self.shapes
         activ, gatpoly, cont = shapes["activ"], shapes["gatpoly"], shapes["cont"]
         psd, nsd, nwell = shapes["psd"], shapes["nsd"], shapes["nwell"]
-        metal1, via1, metal2 = shapes["metal1"], shapes["via1"], shapes["metal2"]
+        metal1 = shapes["metal1"]
+        polyres, salblock, extblock = shapes["polyres"], shapes["salblock"], shapes["extblock"]
 
         # Derive implant regions
         nactiv = activ - psd
@@ -270,20 +324,26 @@ class Checker:
 
         # Split gates by implant
         # A gate that overlaps any N+ Activ is an NFET gate, as in the kit
-        # deck, and NWell plays no part in the split.
+        # deck, and NWell plays no part in the split. Only GatPoly over Activ
+        # is a gate there: resistor poly, which lies off Activ, is none, and
+        # a gate under SalBlock is still one.
         gate = activ & gatpoly
         ngate = gate.not_outside(nact)
         pgate = gate.outside(ngate)
+
+        # Find rppd resistors
+        # The resistor is the whole poly shape that holds a body, heads
+        # included, and its contacts are those inside the EXTBlock that
+        # covers the body, as in the kit deck.
+        poly = gatpoly + polyres
+        body = self.resistor_bodies(poly, psd, nsd, salblock, activ, polyres)
+        resistor = poly.covering(body)
+        resistor_contacts = cont & extblock.covering(body.inside(extblock))
 
         def not_abutting(pair):
             # Edges that share a stretch of boundary are an abutted tie, which
             # the kit allows; edges that meet only at a corner are an error.
             return pair.distance() > 0 or _overlap_length(pair.first, pair.second) == 0
-
-        def not_crossing(pair):
-            # Drop the points where a via edge crosses a metal edge, as the
-            # kit's M2.c does; a via off its metal fails M2.c1 instead.
-            return pair.distance() > 0 or _overlap_length(pair.first, pair.second) > 0
 
         steps = {
             "Act.a": lambda: self.width("Act.a", "Act_a", "activ", "Activ"),
@@ -320,6 +380,7 @@ class Checker:
             "pSD.i": lambda: self.enclosed("pSD.i", "pSD_i", pgate, psd, "pSD enclosure of PFET gate",
                                            PROJECTION),
             "pSD.j": lambda: self.separated("pSD.j", "pSD_j", psd, ngate, "pSD space to NFET gate"),
+            "pSD.n": lambda: self.enclosed("pSD.n", "pSD_n", body, psd, "pSD enclosure of rppd body", PROJECTION),
             "NW.a": lambda: self.width("NW.a", "NW_a", "nwell", "NWell"),
             "NW.c": lambda: self.enclosed("NW.c", "NW_c", pact, nwell, "NWell enclosure of P+ Activ",
                                           PROJECTION, ignore_angle=180, zero_distance_mode=OVERLAPPING),
@@ -329,23 +390,35 @@ class Checker:
                                           PROJECTION, ignore_angle=180, zero_distance_mode=OVERLAPPING),
             "NW.f": lambda: self.separated("NW.f", "NW_f", nwell, pact_substrate,
                                            "NWell space to P+ Activ outside NWell"),
+            "EXTB.a": lambda: self.width("EXTB.a", "EXTB_a", "extblock", "EXTBlock"),
+            "EXTB.b": lambda: self.space("EXTB.b", "EXTB_b", "extblock", "EXTBlock"),
+            "EXTB.c": lambda: self.separated("EXTB.c", "EXTB_c", extblock, psd, "EXTBlock space to pSD"),
+            "Sal.a": lambda: self.width("Sal.a", "Sal_a", "salblock", "SalBlock"),
+            "Sal.b": lambda: self.space("Sal.b", "Sal_b", "salblock", "SalBlock"),
+            "Sal.c": lambda: (
+                self.enclosed("Sal.c", "Sal_c", poly, salblock, "SalBlock extension over GatPoly", PROJECTION),
+                self.enclosed("Sal.c", "Sal_c", activ, salblock, "SalBlock extension over Activ", PROJECTION)),
+            # A corner touch passes Sal.d, as in the kit deck.
+            "Sal.d": lambda: (
+                self.separated("Sal.d", "Sal_d", salblock, poly, "SalBlock space to GatPoly",
+                               zero_distance_mode=OVERLAPPING),
+                self.separated("Sal.d", "Sal_d", salblock, activ, "SalBlock space to Activ",
+                               zero_distance_mode=OVERLAPPING)),
+            "Sal.e": lambda: self.salblock_contacts(salblock, cont),
+            "Rppd.a": lambda: self.width("Rppd.a", "Rppd_a", body, "rppd body"),
+            "Rppd.b": lambda: self.enclosed("Rppd.b", "Rppd_b", body, psd, "pSD enclosure of rppd body",
+                                            PROJECTION),
+            "Rppd.c": lambda: self.resistor_contact_space(resistor_contacts, body),
+            "Rppd.d": lambda: self.resistor_extblock(resistor, extblock),
+            "Rppd.e": lambda: self.width("Rppd.e", "Rppd_e", body, "SalBlock over rppd body"),
             "M1.a": lambda: self.width("M1.a", "M1_a", "metal1", "Metal1"),
             "M1.b": lambda: self.space("M1.b", "M1_b", "metal1", "Metal1"),
             "M1.c": lambda: self.metal1_cover(cont, metal1),
             "M1.c1": lambda: self.endcap("M1.c1", "M1_c1", cont, metal1, "Cont", "Metal1"),
             "M1.d": lambda: self.small_area("M1.d", "M1_d", "metal1", "Metal1"),
-            "V1.a": lambda: self.exact_squares("V1.a", "V1_a", "via1", "Via1"),
-            "V1.b": lambda: self.space("V1.b", "V1_b", "via1", "Via1"),
-            "V1.c": lambda: self.enclosed("V1.c", "V1_c", via1, metal1, "Metal1 enclosure of Via1"),
-            "V1.c1": lambda: self.endcap("V1.c1", "V1_c1", self.exact_vias(via1), metal1, "Via1", "Metal1",
-                                         plain_key="V1_c"),
-            "M2.a": lambda: self.width("M2.a", "Mn_a", "metal2", "Metal2"),
-            "M2.b": lambda: self.space("M2.b", "Mn_b", "metal2", "Metal2"),
-            "M2.c": lambda: self.enclosed("M2.c", "Mn_c", via1, metal2, "Metal2 enclosure of Via1",
-                                          PROJECTION, keep=not_crossing, ignore_angle=180),
-            "M2.c1": lambda: self.endcap("M2.c1", "Vn_c1", via1, metal2, "Via1", "Metal2"),
-            "M2.d": lambda: self.small_area("M2.d", "Mn_d", "metal2", "Metal2"),
         }
+        for level in VIA_LEVELS:
+            steps.update(self.via_level_steps(*level))
         missing = set(RULES) ^ set(steps)
         if missing:
             raise CheckError(f"rule list and check steps differ in {sorted(missing)}")
@@ -357,16 +430,81 @@ class Checker:
                 log(f"  {rule:7s} {len(self.violations) - before} violations")
         return self.violations
 
+    def resistor_bodies(self, poly, psd, nsd, salblock, activ, polyres):
+        """Find the rppd bodies and refuse any other poly resistor."""
+        # Find rppd bodies
+        body = (poly & psd & salblock).not_interacting(activ + nsd)
+
+        # Refuse rhigh and stray PolyRes
+        rhigh = poly & psd & nsd & salblock
+        if not rhigh.is_empty():
+            raise CheckError(f"cell {self.cell_name} has an rhigh resistor (poly under SalBlock, pSD and nSD) "
+                             f"at {self._where(rhigh.bbox())}, which this check does not model")
+        stray = polyres.not_overlapping(body)
+        if not stray.is_empty():
+            raise CheckError(f"cell {self.cell_name} has PolyRes at {self._where(stray.bbox())} that forms no "
+                             "rppd body (poly under SalBlock and pSD, off Activ and nSD); "
+                             "this check models no other poly resistor")
+        return body
+
+    def salblock_contacts(self, salblock, cont):
+        """Check the space from SalBlock to every Cont."""
+        self.separated("Sal.e", "Sal_e", salblock, cont, "SalBlock space to Cont")
+        # The kit's separation check passes a Cont that lies on SalBlock;
+        # this check reports it.
+        self.polygons("Sal.e", "Cont on SalBlock", cont.overlapping(salblock))
+
+    def resistor_contact_space(self, contacts, body):
+        """Check that each rppd contact lies exactly Rppd.c from the SalBlock over the body."""
+        self.separated("Rppd.c", "Rppd_c", contacts, body, "SalBlock space to rppd Cont")
+
+        # Report contacts too far out
+        # As in the kit deck, a contact is too far when it misses the band
+        # that reaches Rppd_c to either side of each body edge.
+        reach = self.value("Rppd_c")
+        band = body.edges().extended(0, 0, reach, reach, False)
+        for polygon in contacts.not_interacting(band).each():
+            self.add("Rppd.c", f"SalBlock space to rppd Cont above {self.um('Rppd_c'):.3f} um "
+                               f"at {self._where(polygon.bbox())}")
+
+    def resistor_extblock(self, resistor, extblock):
+        """Check the EXTBlock enclosure of the whole rppd poly."""
+        # The kit deck skips poly edges that touch or cross EXTBlock edges;
+        # this check reports them, and poly outside EXTBlock, as too close.
+        self.polygons("Rppd.d", "rppd poly outside EXTBlock", resistor - extblock)
+        self.enclosed("Rppd.d", "Rppd_d", resistor, extblock, "EXTBlock enclosure of rppd poly", PROJECTION)
+
     def metal1_cover(self, cont, metal1):
         self.polygons("M1.c", "Cont is not covered by Metal1", cont - metal1)
         if self.value("M1_c") > 0:
             self.enclosed("M1.c", "M1_c", cont, metal1, "Metal1 enclosure of Cont")
 
-    def exact_vias(self, via1):
-        """Keep the vias of exactly the V1.a size, as the kit's V1.c1 does."""
-        size = self.value("V1_a")
+    def via_level_steps(self, via, lower, upper, via_rule, metal_rule, prefix):
+        """Return the steps of one via level and of the metal above it."""
+        cuts, below, above = self.shapes[via], self.shapes[lower], self.shapes[upper]
+        via_name, lower_name, upper_name = (LAYERS[layer].split(".")[0] for layer in (via, lower, upper))
+        return {
+            f"{via_rule}.a": lambda: self.exact_squares(f"{via_rule}.a", f"{prefix}_a", via, via_name),
+            f"{via_rule}.b": lambda: self.space(f"{via_rule}.b", f"{prefix}_b", via, via_name),
+            f"{via_rule}.c": lambda: self.enclosed(f"{via_rule}.c", f"{prefix}_c", cuts, below,
+                                                   f"{lower_name} enclosure of {via_name}"),
+            f"{via_rule}.c1": lambda: self.endcap(f"{via_rule}.c1", f"{prefix}_c1",
+                                                  self.exact_vias(cuts, f"{prefix}_a"), below, via_name, lower_name,
+                                                  plain_key=f"{prefix}_c"),
+            f"{metal_rule}.a": lambda: self.width(f"{metal_rule}.a", "Mn_a", upper, upper_name),
+            f"{metal_rule}.b": lambda: self.space(f"{metal_rule}.b", "Mn_b", upper, upper_name),
+            f"{metal_rule}.c": lambda: self.enclosed(f"{metal_rule}.c", "Mn_c", cuts, above,
+                                                     f"{upper_name} enclosure of {via_name}", PROJECTION,
+                                                     keep=_not_crossing, ignore_angle=180),
+            f"{metal_rule}.c1": lambda: self.endcap(f"{metal_rule}.c1", "Vn_c1", cuts, above, via_name, upper_name),
+            f"{metal_rule}.d": lambda: self.small_area(f"{metal_rule}.d", "Mn_d", upper, upper_name),
+        }
+
+    def exact_vias(self, vias, key):
+        """Keep the vias of exactly the size that key gives, as the kit's V1.c1 and V2.c1 do."""
+        size = self.value(key)
         exact = db.Region()
-        for polygon in via1.each():
+        for polygon in vias.each():
             box = polygon.bbox()
             if polygon.is_box() and box.width() == size and box.height() == size:
                 exact.insert(polygon)

@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass, field
 
-from . import template
-from .place import block_length
+from . import rppd, template
+from .place import FAR_RAIL, LONG_GATE, block_length
 from .template import Box
 
 # Diffusion bands, nm: NMOS top-aligned under the NWell edge, PMOS bottom-aligned above the
@@ -12,6 +12,13 @@ NMOS_TOP = 1440
 NMOS_FLOOR = 480
 PMOS_BOTTOM = 2580
 PMOS_CEILING = 3300
+
+# Resistor body centres. In the NMOS band a 0.5 um body's pSD block spans 520 to 1420, clear of both
+# pSD rows; in the PMOS band it lies inside the row's pSD and 0.24 um under the well tap.
+RESISTOR_CENTRE = {"n": 970, "p": 2940}
+# The resistor's block must stay inside these, nm: in the NMOS band 0.31 um from both pSD rows (EXTB.c),
+# in the PMOS band 0.2 um under the well tap (Sal.d) and clear of the gate pads
+RESISTOR_WINDOW = {"n": (490, 1450), "p": (2440, 3430)}
 
 # Gate contact rows in the channel
 NMOS_GATE_PAD = (1580, 1880)
@@ -22,11 +29,12 @@ GATE_PAD = 300
 # Gate pads on Metal1 grow away from the rows, to the Metal1 space from the strips
 NMOS_GATE_METAL = (260, 1400, 1810)
 PMOS_GATE_METAL = (320, 2130, 2420)
+# A long NMOS gate's contact sits over a finger, between two strips. Its pad is narrower and carries its
+# end caps in y, which leaves a via on either strip the Metal1 space.
+NMOS_LONG_GATE_METAL = (200, 1400, 1860)
 STRIP_MIN = 570
 ENDCAP = 50
 
-# A long gate carries its contact over its first finger, leaving the middle strip free
-LONG_GATE = 500
 
 # Source and drain strips stay one Metal1 space clear of the gate pads
 NMOS_STRIP_TOP = 1220
@@ -65,6 +73,10 @@ def device_band(row, finger_w):
     if row == "n":
         if NMOS_TOP - finger_w < NMOS_FLOOR:
             raise DrawError(f"an NMOS finger of {finger_w} nm is wider than the {NMOS_TOP - NMOS_FLOOR} nm band")
+
+        # A finger too narrow for a contact under the strip top sits on the band's floor instead
+        if NMOS_TOP - finger_w + 70 + CONTACT > NMOS_STRIP_TOP - ENDCAP:
+            return NMOS_FLOOR, NMOS_FLOOR + finger_w
         return NMOS_TOP - finger_w, NMOS_TOP
     if PMOS_BOTTOM + finger_w > PMOS_CEILING:
         raise DrawError(f"a PMOS finger of {finger_w} nm is wider than the {PMOS_CEILING - PMOS_BOTTOM} nm band")
@@ -88,7 +100,8 @@ def _shared_ends(placement, pitch, by_name):
 def _contact_x(device, spec, region_x, shared, axis2, paired, supplies):
     """Place the gate contact where it blocks no drain that must leave upward or downward."""
     ends = {"left": (region_x[0], device.regions[0]), "right": (region_x[-1], device.regions[-1])}
-    free = [side for side in ("left", "right") if (device.name, side) not in shared]
+    far = FAR_RAIL[device.row]
+    free = [side for side in ("left", "right") if (device.name, side) not in shared and ends[side][1] != far]
     if device.name in paired:
         centre2 = region_x[0] + region_x[-1]
         outer = "left" if centre2 < axis2 else "right"
@@ -98,8 +111,34 @@ def _contact_x(device, spec, region_x, shared, axis2, paired, supplies):
         return device.gates_x[0] + spec.length // 2 // 5 * 5
     for side in sorted(free, key=lambda side: ends[side][1] not in supplies):
         return ends[side][0]
+    if far in device.regions:
+        raise DrawError(f"{device.name}: every free end of its short gate is on {far}")
     centre = (device.gates_x[0] + device.gates_x[-1] + spec.length) // 2
     return centre - centre % 5
+
+
+def _draw_resistor(drawing, device, spec, supplies):
+    """Draw an rppd body across the NMOS band, its heads joined to a rail or left as strips."""
+    first, second = device.regions
+    low, high = RESISTOR_WINDOW[device.row]
+    half = rppd.block_height(spec.finger_w) // 2
+    if RESISTOR_CENTRE[device.row] - half < low or RESISTOR_CENTRE[device.row] + half > high:
+        raise DrawError(f"{device.name}: a {spec.finger_w} nm wide rppd body does not fit the "
+                        f"{'NMOS' if device.row == 'n' else 'PMOS'} band")
+    try:
+        shapes, _, pads = rppd.rppd_shapes(device.x, RESISTOR_CENTRE[device.row], spec.finger_w, spec.length, first, second)
+    except rppd.RppdError as error:
+        raise DrawError(f"{device.name}: {error}") from error
+    for layer, x0, y0, x1, y1, net in shapes:
+        if layer != "Metal1.drawing":
+            drawing.shapes.append(Box(layer, x0, y0, x1, y1, net))
+    for net, (x0, y0, x1, y1) in zip((first, second), pads):
+        kind = "sd"
+        if net == "VSS":
+            y0, kind = template.VSS_RAIL[1] - 10, "rail"
+        elif net == "VDD":
+            y1, kind = template.VDD_RAIL[0] + 10, "rail"
+        drawing.terminals.append(Terminal(net, Box("Metal1.drawing", x0, y0, x1, y1, net), kind, device.name))
 
 
 def draw_devices(placement, specs, pitch, pairs=(), supplies=("VDD", "VSS")):
@@ -113,6 +152,9 @@ def draw_devices(placement, specs, pitch, pairs=(), supplies=("VDD", "VSS")):
 
     for device in placement.devices:
         spec = by_name[device.name]
+        if spec.kind == "rppd":
+            _draw_resistor(drawing, device, spec, supplies)
+            continue
         y0, y1 = device_band(device.row, spec.finger_w)
         length = block_length(spec, pitch)
         shapes.append(Box("Activ.drawing", device.x, y0, device.x + length, y1))
@@ -131,7 +173,7 @@ def draw_devices(placement, specs, pitch, pairs=(), supplies=("VDD", "VSS")):
             strip_y0 = cuts[0][1] - ENDCAP
             strip_y1 = cuts[-1][3] + ENDCAP
             if strip_y1 - strip_y0 < STRIP_MIN:
-                if device.row == "n":
+                if device.row == "n" and y0 > NMOS_FLOOR:
                     strip_y0 = strip_y1 - STRIP_MIN
                 else:
                     strip_y1 = strip_y0 + STRIP_MIN
@@ -160,7 +202,12 @@ def draw_devices(placement, specs, pitch, pairs=(), supplies=("VDD", "VSS")):
         cy = (pad_y0 + pad_y1) // 2
         shapes.append(Box("Cont.drawing", centre - CONTACT // 2, cy - CONTACT // 2,
                           centre + CONTACT // 2, cy + CONTACT // 2, spec.gate))
-        width, pad_bottom, pad_top = NMOS_GATE_METAL if device.row == "n" else PMOS_GATE_METAL
+        if device.row == "p":
+            width, pad_bottom, pad_top = PMOS_GATE_METAL
+        elif spec.length >= LONG_GATE:
+            width, pad_bottom, pad_top = NMOS_LONG_GATE_METAL
+        else:
+            width, pad_bottom, pad_top = NMOS_GATE_METAL
         left = max(METAL_MARGIN, min(centre - width // 2, placement.width - METAL_MARGIN - width))
         pad = Box("Metal1.drawing", left, pad_bottom, left + width, pad_top, spec.gate)
         drawing.terminals.append(Terminal(spec.gate, pad, "gate", device.name))

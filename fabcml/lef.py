@@ -28,7 +28,7 @@ def _slabs(boxes):
 
 def _rects(boxes):
     lines = []
-    for layer in ("Metal1", "Metal2"):
+    for layer in ("Metal1", "Metal2", "Metal3"):
         chosen = _slabs({(b.x0, b.y0, b.x1, b.y1) for b in boxes if b.layer.startswith(layer + ".")})
         if chosen:
             lines.append(f"      LAYER {layer} ;")

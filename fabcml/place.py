@@ -5,8 +5,19 @@ from math import gcd
 
 from ortools.sat.python import cp_model
 
+from . import rppd
+
 ROWS = ("n", "p")
 SUPPLY_NETS = ("VDD", "VSS")
+
+# A strip to the far rail crosses the gate pads, so a short gate's contact needs an end free of it
+FAR_RAIL = {"n": "VDD", "p": "VSS"}
+LONG_GATE = 500
+
+# Strip centres sit 190 nm from their gates. A crossing strip keeps its half width, the Metal1
+# space and 10 nm of gate pad overhang clear of the other row's blocks.
+STRIP_INSET = 190
+CROSSING = 270
 
 
 @dataclass(frozen=True)
@@ -19,6 +30,7 @@ class DeviceSpec:
     source: str
     drain: str
     gate: str
+    kind: str = "mos"      # "mos", or "rppd" with source and drain as its two heads
 
 
 @dataclass(frozen=True)
@@ -58,7 +70,19 @@ class PlacementError(RuntimeError):
         self.status = status
 
 
+def strip_offsets(device, pitch):
+    """Centres of the source and drain strips from the block's left edge, as the drawing puts them."""
+    if device.kind == "rppd":
+        return [rppd.PAD_INSET, block_length(device, pitch) - rppd.PAD_INSET]
+    offsets = [pitch.end - STRIP_INSET]
+    for k in range(device.fingers):
+        offsets.append(pitch.end + k * (device.length + pitch.inner) + device.length + STRIP_INSET)
+    return offsets
+
+
 def block_length(device, pitch):
+    if device.kind == "rppd":
+        return rppd.block_length(device.length)
     return 2 * pitch.end + device.fingers * device.length + (device.fingers - 1) * pitch.inner
 
 
@@ -68,12 +92,18 @@ def region_nets(device, flipped):
 
 
 def gate_offsets(device, pitch):
+    if device.kind == "rppd":
+        return ()
     return tuple(pitch.end + k * (device.length + pitch.inner) for k in range(device.fingers))
 
 
 def terminal_offsets2(device, pitch, flipped):
     """Return each net's terminal centres as twice their offset from the block's left edge."""
     offsets = {}
+    if device.kind == "rppd":
+        for net, centre in zip(region_nets(device, flipped), strip_offsets(device, pitch)):
+            offsets.setdefault(net, []).append(2 * centre)
+        return offsets
 
     # add gate centres
     for left in gate_offsets(device, pitch):
@@ -112,7 +142,11 @@ def check_input(cell, devices, pairs, pitch):
             number = getattr(device, value)
             if not isinstance(number, int) or isinstance(number, bool) or number < 1:
                 raise PlacementError(f"{cell}: device {device.name} has {value} {number!r}")
-        for value in ("source", "drain", "gate"):
+        if device.kind not in ("mos", "rppd"):
+            raise PlacementError(f"{cell}: device {device.name} is of kind {device.kind!r}, not mos or rppd")
+        if device.kind == "rppd" and device.fingers != 1:
+            raise PlacementError(f"{cell}: resistor {device.name} must be one body")
+        for value in ("source", "drain") + (("gate",) if device.kind == "mos" else ()):
             net = getattr(device, value)
             if not isinstance(net, str) or not net:
                 raise PlacementError(f"{cell}: device {device.name} has no {value} net")
@@ -159,10 +193,30 @@ def fallback_end(devices, pairs, lengths, pitch):
     return axis + max(nested.values())
 
 
-def place(cell, devices, pairs, pitch, det_limit=20.0, seed=1):
+def check_order(cell, devices, order):
+    """Refuse a row order that does not list each device of its row exactly once."""
+    if not isinstance(order, dict):
+        raise PlacementError(f"{cell}: the row order must map rows to device lists, not {order!r}")
+    for row, names in order.items():
+        if row not in ROWS:
+            raise PlacementError(f"{cell}: the row order names row {row!r}, not n or p")
+        if not isinstance(names, (list, tuple)) or not all(isinstance(name, str) for name in names):
+            raise PlacementError(f"{cell}: the order of row {row} must be a list of device names")
+        members = sorted(device.name for device in devices if device.row == row)
+        if sorted(names) != members:
+            missing = sorted(set(members) - set(names))
+            extra = sorted(set(names) - set(members))
+            twice = sorted({name for name in names if names.count(name) > 1})
+            raise PlacementError(f"{cell}: the order of row {row} must list each of its devices once "
+                                 f"(missing {missing}, unknown {extra}, repeated {twice})")
+
+
+def place(cell, devices, pairs, pitch, det_limit=20.0, seed=1, order=None):
     devices = list(devices)
     pairs = [tuple(pair) for pair in pairs]
     check_input(cell, devices, pairs, pitch)
+    order = {} if order is None else order
+    check_order(cell, devices, order)
     if not isinstance(det_limit, (int, float)) or not det_limit > 0:
         raise PlacementError(f"{cell}: deterministic limit {det_limit!r} must be positive")
 
@@ -191,6 +245,12 @@ def place(cell, devices, pairs, pitch, det_limit=20.0, seed=1):
 
     # bound the layout
     horizon = grid.margin + fallback_end(devices, pairs, lengths, grid)
+
+    # leave room for every strip that crosses to the far rail to fall in a gap of the other row
+    for device in devices:
+        crossing = sum(net == FAR_RAIL[device.row] for net in set(region_nets(device, False)) | set(region_nets(device, True)))
+        strips = device.fingers + 1 if crossing else 0
+        horizon += strips * (-(-2 * CROSSING // unit) + overlap + grid.gap)
     max_sites = -(-horizon * unit // pitch.site)
     horizon = -(-max_sites * pitch.site // unit)
 
@@ -229,7 +289,7 @@ def place(cell, devices, pairs, pitch, det_limit=20.0, seed=1):
                 # share the touching region or keep the gap
                 share = model.NewBoolVar(f"share_{left.name}_{right.name}")
                 model.AddImplication(share, follows)
-                if left.finger_w != right.finger_w:
+                if left.finger_w != right.finger_w or "rppd" in (left.kind, right.kind):
                     model.Add(share == 0)
 
                 # A paired device shares only with its partner, which keeps its outer end free for the gate contact.
@@ -248,6 +308,14 @@ def place(cell, devices, pairs, pitch, det_limit=20.0, seed=1):
                 shares[left.name, right.name] = share
         model.AddCircuit(arcs)
 
+        # follow the designer's order where one is given
+        if row in order:
+            index = {device.name: k for k, device in enumerate(members, start=1)}
+            wanted = [0] + [index[name] for name in order[row]] + [0]
+            chosen = set(zip(wanted, wanted[1:]))
+            for tail, head, literal in arcs:
+                model.Add(literal == int((tail, head) in chosen))
+
         # count breaks and the packed row length
         row_shares = sum(shares[a.name, b.name] for a in members for b in members if a is not b)
         breaks.append(len(members) - 1 - row_shares)
@@ -256,12 +324,50 @@ def place(cell, devices, pairs, pitch, det_limit=20.0, seed=1):
             + grid.gap * (len(members) - 1) - (grid.gap + overlap) * row_shares
         )
 
-        # keep the blocks apart
+        # keep the blocks apart, and clear of the other row's strips to the far rail
         intervals = [
             model.NewFixedSizeIntervalVar(x[device.name], lengths[device.name] - overlap, f"block_{device.name}")
             for device in members
         ]
+        for device in devices:
+            if device.row == row:
+                continue
+            for flipped in (False, True):
+                for k, centre in enumerate(strip_offsets(device, pitch)):
+                    if region_nets(device, flipped)[k] != FAR_RAIL[device.row]:
+                        continue
+                    present = flip[device.name] if flipped else flip[device.name].Not()
+                    # widen to the left by the overlap that the row's intervals leave out
+                    start = x[device.name] + (centre - CROSSING) // unit - overlap
+                    size = -(-2 * CROSSING // unit) + overlap
+                    intervals.append(model.NewOptionalFixedSizeIntervalVar(
+                        start, size, present, f"crossing_{device.name}_{k}_{int(flipped)}"))
         model.AddNoOverlap(intervals)
+
+    # leave a short gate one free end that is not on the far rail
+    for device in devices:
+        far = FAR_RAIL[device.row]
+        if device.kind != "mos" or device.length >= LONG_GATE or far not in (device.source, device.drain):
+            continue
+        if device.source == far and device.drain == far:
+            raise PlacementError(f"{cell}: {device.name} has both ends on {far}, which leaves its gate no contact")
+        ends_ok = []
+        for side in ("left", "right"):
+            ok = model.NewBoolVar(f"contact_{side}_{device.name}")
+            neighbours = [shares[other.name, device.name] if side == "left" else shares[device.name, other.name]
+                          for other in devices if other.row == device.row and other is not device]
+            for share in neighbours:
+                model.AddImplication(ok, share.Not())
+
+            # The left end carries the source unless flipped; an odd count puts the other net on the right
+            left_is_source = side == "left" or device.fingers % 2 == 0
+            source_end = flip[device.name].Not() if left_is_source else flip[device.name]
+            if device.source == far:
+                model.AddImplication(ok, source_end.Not())
+            else:
+                model.AddImplication(ok, source_end)
+            ends_ok.append(ok)
+        model.AddBoolOr(ends_ok)
 
     # mirror the pairs about one axis
     right_end = model.NewIntVar(0, horizon, "right_end")
@@ -274,9 +380,10 @@ def place(cell, devices, pairs, pitch, det_limit=20.0, seed=1):
             model.Add(flip[a] == flip[b])
 
     # break the left-right mirror symmetry of the whole cell
+    # A given row order fixes the cell's direction already.
     if pairs:
         model.Add(axis2 <= right_end + grid.margin)
-    else:
+    elif not order:
         anchor = devices[0].name
         model.Add(2 * x[anchor] + lengths[anchor] <= right_end + grid.margin)
 

@@ -2,15 +2,16 @@
 
 import heapq
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ortools.sat.python import cp_model
 
 from .template import Box
 
-LAYERS = ("Metal1", "Metal2")
-WIRE = {"Metal1": 160, "Metal2": 200}
-SPACE = {"Metal1": 180, "Metal2": 210}
+LAYERS = ("Metal1", "Metal2", "Metal3")
+CUTS = ("Via1", "Via2")
+WIRE = {"Metal1": 160, "Metal2": 200, "Metal3": 200}
+SPACE = {"Metal1": 180, "Metal2": 210, "Metal3": 210}
 VIA = 190
 VIA_SPACE = 220
 VIA_PAD = 290
@@ -19,8 +20,13 @@ VIA_COST = 400
 PAIR_REACH = 115
 BUCKET = 200
 
-# Grid steps kept around the seed route for the exact model
+# Grid steps kept around the seed route for the exact model, and for a repaired group with nothing
+# routed in its way
 CORRIDOR = 1
+REPAIR_CORRIDOR = 3
+
+# Routed groups lifted at most this often when a repair finds a group cut off
+RIP_UPS = 20
 
 # Negotiated seeds: the cost of a node that another seed holds, per round, and the cost that a
 # node shared at the end of a round adds for good
@@ -33,6 +39,13 @@ PAD_ROW = 1850
 
 # Stands for Metal2 and Via1 that the block router will put on a pin's access point
 KEEPOUT = "<access keep-out>"
+
+# A strap net's terminals more than this far apart reach the strap in groups of their own, named NET#k
+STRAP_CLUSTER = 2000
+SPLIT = "#"
+
+# Metal3 stays this far inside the rails, where the power grid's via stacks leave wide metal
+METAL3_ROWS = (700, 3080)
 
 
 class RoutingError(RuntimeError):
@@ -73,6 +86,34 @@ class Routing:
     access: dict
 
 
+def _base(net):
+    """The drawn net of a routed net, NET for a strap group NET#k."""
+    return net.split(SPLIT, 1)[0]
+
+
+def _split_straps(terminals, supplies, pins):
+    """Give each cluster of a strap net's terminals its own group with the strap."""
+    split = {}
+    for net, group in terminals.items():
+        straps = [t for t in group if t.kind == "strap"]
+        others = sorted((t for t in group if t.kind != "strap"), key=lambda t: (t.shape.x0, t.shape.x1))
+        if net in supplies or net in pins or not straps or len(others) < 2:
+            split[net] = group
+            continue
+        clusters = [[others[0]]]
+        for terminal in others[1:]:
+            if terminal.shape.x0 - max(t.shape.x1 for t in clusters[-1]) > STRAP_CLUSTER:
+                clusters.append([])
+            clusters[-1].append(terminal)
+        if len(clusters) == 1:
+            split[net] = group
+            continue
+        for number, cluster in enumerate(clusters, start=1):
+            name = f"{net}{SPLIT}{number}"
+            split[name] = [replace(t, net=name) for t in cluster + straps]
+    return split
+
+
 def _gap(first, second):
     """Projected gaps in x and y between two boxes, 0 where they overlap."""
     dx = max(0, max(first.x0, second.x0) - min(first.x1, second.x1))
@@ -88,11 +129,13 @@ def _square(layer, x, y, size, net=None):
     return Box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2, net)
 
 
-def _elements(columns, rows, track_pitch):
+def _elements(columns, rows, track_pitch, layers):
     elements = []
-    for layer in LAYERS:
+    for layer in layers:
         half = WIRE[layer] // 2
         for row, y in enumerate(rows):
+            if layer == "Metal3" and not METAL3_ROWS[0] <= y <= METAL3_ROWS[1]:
+                continue
             for column in range(len(columns) - 1):
                 x0, x1 = columns[column], columns[column + 1]
                 box = Box(f"{layer}.drawing", x0 - half, y - half, x1 + half, y + half)
@@ -100,20 +143,26 @@ def _elements(columns, rows, track_pitch):
         for column, x in enumerate(columns):
             for row in range(len(rows) - 1):
                 y0, y1 = rows[row], rows[row + 1]
+                if layer == "Metal3" and not (METAL3_ROWS[0] <= y0 and y1 <= METAL3_ROWS[1]):
+                    continue
                 box = Box(f"{layer}.drawing", x - half, y0 - half, x + half, y1 + half)
                 elements.append(Element("edge", (layer, column, row), (layer, column, row + 1), (box,), y1 - y0))
-    for column, x in enumerate(columns):
-        for row, y in enumerate(rows):
-            shapes = (_square("Via1.drawing", x, y, VIA), _square("Metal1.drawing", x, y, VIA_PAD),
-                      _square("Metal2.drawing", x, y, VIA_PAD))
-            elements.append(Element("via", ("Metal1", column, row), ("Metal2", column, row), shapes, VIA_COST))
+    for cut, lower, upper in zip(CUTS, layers, layers[1:]):
+        for column, x in enumerate(columns):
+            for row, y in enumerate(rows):
+                if upper == "Metal3" and not METAL3_ROWS[0] <= y <= METAL3_ROWS[1]:
+                    continue
+                shapes = (_square(f"{cut}.drawing", x, y, VIA), _square(f"{lower}.drawing", x, y, VIA_PAD),
+                          _square(f"{upper}.drawing", x, y, VIA_PAD))
+                elements.append(Element("via", (lower, column, row), (upper, column, row), shapes, VIA_COST))
 
-    # Access pads sit on the Metal2 tracks and keep Metal2 and vias away
+    # Access pads sit on the Metal2 tracks and keep the vias and metal above them away
     for column, x in enumerate(columns):
         if track_pitch and x % track_pitch == 0:
             for row, y in enumerate(rows):
                 node = ("Metal1", column, row)
-                keepout = (_square("Via1.drawing", x, y, VIA, KEEPOUT), _square("Metal2.drawing", x, y, VIA_PAD, KEEPOUT))
+                keepout = tuple(_square(f"{layer}.drawing", x, y, size, KEEPOUT)
+                                for layer, size in (("Via1", VIA), ("Metal2", VIA_PAD), ("Via2", VIA), ("Metal3", VIA_PAD)))
                 cost = abs(y - PAD_ROW) // 2
                 elements.append(Element("pad", node, node, (_square("Metal1.drawing", x, y, VIA_PAD),), cost, keepout))
     return elements
@@ -159,7 +208,7 @@ def _clash(a, b):
     if a.layer != b.layer:
         return None
     dx, dy = _gap(a, b)
-    if a.layer == "Via1.drawing":
+    if a.layer.startswith("Via"):
         return "via" if a != b and dx < VIA_SPACE and dy < VIA_SPACE else None
     space = SPACE[_layer_of(a)]
     if dx == 0 and dy == 0:
@@ -177,10 +226,10 @@ def _bounds(shapes, reach):
 class _Grid:
     """Elements of the routing grid and their precomputed interactions."""
 
-    def __init__(self, columns, rows, track_pitch=0):
+    def __init__(self, columns, rows, track_pitch=0, layers=LAYERS[:2]):
         self.columns = columns
         self.rows = rows
-        self.elements = _elements(columns, rows, track_pitch)
+        self.elements = _elements(columns, rows, track_pitch, layers)
         self.bounds = [_bounds(e.shapes + e.keepout, PAIR_REACH) for e in self.elements]
         self.other_net = []      # pairs that different nets may not both use
         self.via_pairs = []      # vias too close for any nets
@@ -219,6 +268,14 @@ class _Grid:
     def _relate(self, first, second):
         conflict = False
         gap_areas = []
+
+        # Keep a Via1 and a Via2 as far apart as two Via1, so that the Metal2 between them keeps its least area
+        one, other = self.elements[first], self.elements[second]
+        if one.kind == other.kind == "via" and one.a[0] != other.a[0]:
+            dx, dy = _gap(one.shapes[0], other.shapes[0])
+            if dx < VIA_SPACE and dy < VIA_SPACE:
+                self.via_pairs.append((first, second))
+                return
         for a in self.elements[first].shapes:
             for b in self.elements[second].shapes:
                 kind = _clash(a, b)
@@ -337,12 +394,14 @@ def _allowed(grid, obstacles, nets, pins):
                 if kind == "via" or box.net == KEEPOUT:
                     forbidden.update(nets)
                 else:
-                    forbidden.update(net for net in nets if net != box.net)
-                    if kind == "near" and box.net in nets:
-                        needs.setdefault((box.net, position), []).append(_gap_of(shape, box))
+                    forbidden.update(net for net in nets if _base(net) != box.net)
+                    for net in nets:
+                        if kind == "near" and _base(net) == box.net:
+                            needs.setdefault((net, position), []).append(_gap_of(shape, box))
 
             # A pad may not sit under any Metal2 or beside any via, its own net's included
-            if element.kind == "pad" and box.layer in ("Metal2.drawing", "Via1.drawing"):
+            if element.kind == "pad" and box.layer in ("Metal2.drawing", "Via1.drawing", "Metal3.drawing",
+                                                        "Via2.drawing"):
                 if any(_clash(shape, box) for shape in element.keepout):
                     blocked.setdefault(position, set()).update(nets)
     allowed = []
@@ -505,11 +564,13 @@ def _negotiate(cell, grid, terminals, obstacles, groups, pins, rounds, log=None)
         if log:
             log(f"route {cell}: negotiation round {round_}: {len(contested)} contested elements")
         if not contested:
-            return seeds, blocked
+            return seeds, blocked, contested
         for position in contested:
             history[position] = history.get(position, 0) + HISTORY_COST
-    raise RoutingError(f"{cell}: the seed routes still contest {len(contested)} elements after {rounds} rounds",
-                       "INFEASIBLE")
+    if log:
+        log(f"route {cell}: the seeds still contest {len(contested)} elements after {rounds} rounds; "
+            "the groups that meet routed metal are seeded again in turn")
+    return seeds, blocked, contested
 
 
 def _solve(cell, grid, terminals, obstacles, group, mirror_nets, mirrored, det_limit, seed, pins=(), window=None):
@@ -657,9 +718,46 @@ def _solve(cell, grid, terminals, obstacles, group, mirror_nets, mirrored, det_l
     return shapes, access, Solve(tuple(nets), name, wall, solver.deterministic_time, wire, vias)
 
 
+def _meets(grid, elements, drawn):
+    """Whether routed shapes clash with any shape of the given elements."""
+    shapes = [shape for position in elements for shape in grid.elements[position].shapes]
+    for box in drawn:
+        for shape in shapes:
+            if shape.layer == box.layer and _clash(shape, box):
+                return True
+    return False
+
+
+def _solve_in_corridor(cell, grid, terminals, obstacles, group, group_seed, later, contested, mirror_nets,
+                       mirrored, det_limit, seed, pins, log, steps=None):
+    """Solve a group in the corridor of its seed without the later seeds' elements, and after a
+    negotiation that did not converge, with them."""
+    attempts = [(CORRIDOR, True)] + ([(CORRIDOR, False)] if contested else [])
+    if steps is not None:
+        attempts = [(steps, False)]
+    for number, (steps, spare) in enumerate(attempts):
+        kept = _corridor(grid, group_seed[0], steps)
+        if len(group) == 2:
+            kept |= set(filter(None, (_twin_node(grid, node) for node in kept)))
+        window = {position for position, element in enumerate(grid.elements)
+                  if element.a in kept and element.b in kept and not (spare and position in later)}
+        try:
+            return _solve(cell, grid, terminals, obstacles, group, mirror_nets, mirrored, det_limit, seed, pins,
+                          window)
+        except RoutingError as error:
+            # A model that finds nothing within its limit would only grow in a wider corridor
+            if error.status != "INFEASIBLE" or number == len(attempts) - 1:
+                raise
+            if log:
+                next_steps = attempts[number + 1][0]
+                log(f"route {cell}: {'/'.join(group)}: INFEASIBLE beside the later seeds, solved again "
+                    f"in a corridor of {next_steps} steps that they may use")
+
+
 def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5.0, seed=1,
-          supplies=("VDD", "VSS"), pins=(), track_pitch=480, order=(), log=None):
-    """Route every net of drawing.terminals on a Metal1/Metal2 grid, one net group at a time.
+          supplies=("VDD", "VSS"), pins=(), track_pitch=480, order=(), top_layer="Metal2",
+          rounds=NEGOTIATION_ROUNDS, log=None):
+    """Route every net of drawing.terminals on a grid of Metal1 up to top_layer, one net group at a time.
 
     fixed: shapes already drawn (rails, straps, strips, pads) as Box with a net.
     A group is a net alone, or the two nets of a differential pair, routed as mirror images.
@@ -669,7 +767,13 @@ def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5
     Every group must be solved to optimality; any other status fails the routing.
     """
     started = time.time()
-    grid = _Grid(sorted(set(columns)), sorted(set(rows)), track_pitch)
+    if not isinstance(rounds, int) or isinstance(rounds, bool) or rounds < 1:
+        raise RoutingError(f"{drawing.cell}: negotiation rounds must be a positive count, not {rounds!r}",
+                           "MODEL_INVALID")
+    if top_layer not in LAYERS[1:]:
+        raise RoutingError(f"{drawing.cell}: top layer {top_layer} is not one of {', '.join(LAYERS[1:])}",
+                           "MODEL_INVALID")
+    grid = _Grid(sorted(set(columns)), sorted(set(rows)), track_pitch, LAYERS[:LAYERS.index(top_layer) + 1])
     mirrored = _mirror_map(grid, axis2) if axis2 is not None else None
     if axis2 is not None:
         grid.mirrored = mirrored
@@ -679,12 +783,13 @@ def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5
     terminals = {}
     for terminal in drawing.terminals:
         terminals.setdefault(terminal.net, []).append(terminal)
+    terminals = _split_straps(terminals, supplies, pins)
     routed = sorted(net for net, group in terminals.items()
                     if (len(group) > 1 or net in pins) and net not in supplies)
     groups = [(left, right) for left, right in mirror_nets if left in routed and right in routed]
     grouped = {net for group in groups for net in group}
     groups += [(net,) for net in routed if net not in grouped]
-    obstacles = [box for box in fixed if _layer_of(box) in LAYERS + ("Via1",) and box.net]
+    obstacles = [box for box in fixed if _layer_of(box) in LAYERS + CUTS and box.net]
     for net in routed:
         for index, terminal in enumerate(terminals[net]):
             if not _terminal_nodes(grid, terminal.shape):
@@ -693,34 +798,92 @@ def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5
 
     # Route the named nets first, then mirror pairs, nets to a strap, and short nets before long ones
     def rank(group):
-        named = [order.index(net) for net in group if net in order]
-        strap = any(t.kind == "strap" for t in drawing.terminals if t.net in group)
-        xs = [x for t in drawing.terminals if t.net in group and t.kind != "strap" for x in (t.shape.x0, t.shape.x1)]
+        named = [order.index(_base(net)) for net in group if _base(net) in order]
+        strap = any(t.kind == "strap" for net in group for t in terminals[net])
+        xs = [x for net in group for t in terminals[net] if t.kind != "strap" for x in (t.shape.x0, t.shape.x1)]
         span = max(xs) - min(xs) if xs else 0
         return (min(named) if named else len(order), -len(group), not strap, span, group)
     groups.sort(key=rank)
 
     # Seed every group without clashes, then solve each group exactly in a corridor around its
     # seed that leaves out every element that the seeds still to come take or exclude
-    seeds, blocked = _negotiate(drawing.cell, grid, terminals, obstacles, groups, pins, NEGOTIATION_ROUNDS, log)
-    shapes = []
-    solves = []
-    access = {}
-    for index, group in enumerate(groups):
-        later = set().union(*(blocked[other] for other in groups[index + 1:]))
-        kept = _corridor(grid, seeds[group][0], CORRIDOR)
-        if len(group) == 2:
-            kept |= set(filter(None, (_twin_node(grid, node) for node in kept)))
-        window = {position for position, element in enumerate(grid.elements)
-                  if element.a in kept and element.b in kept and position not in later}
-        drawn, pads, solve = _solve(drawing.cell, grid, terminals, obstacles, group, mirror_nets, mirrored,
-                                    det_limit, seed, pins, window)
+    seeds, blocked, contested = _negotiate(drawing.cell, grid, terminals, obstacles, groups, pins, rounds, log)
+    fixed_obstacles = obstacles
+    routed = {}
+    pending = list(groups)
+    ripups = 0
+    while pending:
+        group = pending.pop(0)
+        later = set().union(*(blocked[other] for other in pending))
+        obstacles = fixed_obstacles + [box for drawn, _, _ in routed.values() for box in drawn]
+        costs = [element.cost + (SHARE_COST * rounds if position in later else 0)
+                 for position, element in enumerate(grid.elements)]
+
+        # Seed a group again where routed metal now blocks its seed, avoiding what later seeds hold
+        # where it can. Only a negotiation that ended with contested elements gets here.
+        stuck = False
+        if contested:
+            allowed = _allowed(grid, obstacles, sorted(group), pins)[0]
+            usable = {position for net, position in allowed}
+            if not seeds[group][1] <= usable:
+                try:
+                    seeds[group] = _group_seed(drawing.cell, grid, terminals, allowed, group, pins, costs)
+                    if log:
+                        log(f"route {drawing.cell}: {'/'.join(group)}: seeded again around routed metal")
+                except RoutingError:
+                    stuck = True
+            if not stuck:
+                try:
+                    solved = _solve_in_corridor(drawing.cell, grid, terminals, obstacles, group, seeds[group],
+                                                later - seeds[group][1], contested, mirror_nets, mirrored,
+                                                det_limit, seed, pins, log)
+                except RoutingError as error:
+                    if error.status not in ("INFEASIBLE", "UNKNOWN", "FEASIBLE"):
+                        raise
+                    stuck = True
+
+            # Rip up the routed groups that the group's seed on the bare grid meets, and route them again next
+            if stuck:
+                if ripups == RIP_UPS:
+                    raise RoutingError(f"{drawing.cell}: group {'/'.join(group)}: no route after {RIP_UPS} rip-ups",
+                                       "INFEASIBLE")
+                ripups += 1
+                bare = _allowed(grid, fixed_obstacles, sorted(group), pins)[0]
+                seeds[group] = _group_seed(drawing.cell, grid, terminals, bare, group, pins, costs)
+                ripped = [other for other, (drawn, _, _) in routed.items() if _meets(grid, seeds[group][1], drawn)]
+
+                # With nothing routed in its way, a group gets a wider corridor around its bare seed instead
+                if not ripped:
+                    if log:
+                        log(f"route {drawing.cell}: {'/'.join(group)}: no routed group in its way, solved again in "
+                            f"a corridor of {REPAIR_CORRIDOR} steps")
+                    drawn, pads, solve = _solve_in_corridor(drawing.cell, grid, terminals, obstacles, group,
+                                                            seeds[group], set(), False, mirror_nets, mirrored,
+                                                            det_limit, seed, pins, log, steps=REPAIR_CORRIDOR)
+                    if log:
+                        log(f"route {drawing.cell}: {'/'.join(solve.group)}: {solve.status}, {solve.wall_s:.2f} s "
+                            f"wall, {solve.det_time:.2f} deterministic, {solve.wire_nm} nm, {solve.vias} vias")
+                    routed[group] = ([replace(box, net=_base(box.net)) for box in drawn], pads, solve)
+                    continue
+                for other in ripped:
+                    del routed[other]
+                if log:
+                    log(f"route {drawing.cell}: {'/'.join(group)}: no route beside routed metal; rip-up {ripups} "
+                        f"of {RIP_UPS} lifts {', '.join('/'.join(other) for other in ripped)}")
+                pending = [group] + ripped + pending
+                continue
+        else:
+            solved = _solve_in_corridor(drawing.cell, grid, terminals, obstacles, group, seeds[group], later,
+                                        contested, mirror_nets, mirrored, det_limit, seed, pins, log)
+        drawn, pads, solve = solved
         if log:
             log(f"route {drawing.cell}: {'/'.join(solve.group)}: {solve.status}, {solve.wall_s:.2f} s wall, "
                 f"{solve.det_time:.2f} deterministic, {solve.wire_nm} nm, {solve.vias} vias")
-        solves.append(solve)
-        access.update(pads)
-        obstacles += drawn
-        shapes += [box for box in drawn if box.net != KEEPOUT]
+        routed[group] = ([replace(box, net=_base(box.net)) for box in drawn], pads, solve)
+    shapes = [box for group in groups for box in routed[group][0] if box.net != KEEPOUT]
+    solves = [routed[group][2] for group in groups]
+    access = {}
+    for group in groups:
+        access.update(routed[group][1])
     return Routing(shapes, "OPTIMAL", time.time() - started, sum(s.det_time for s in solves),
                    sum(s.wire_nm for s in solves), sum(s.vias for s in solves), solves, access)

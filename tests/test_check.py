@@ -22,11 +22,17 @@ LAYER_NAMES = {
     "activ": "Activ.drawing",
     "gatpoly": "GatPoly.drawing",
     "cont": "Cont.drawing",
+    "nsd": "nSD.drawing",
     "psd": "pSD.drawing",
     "nwell": "NWell.drawing",
+    "polyres": "PolyRes.drawing",
+    "salblock": "SalBlock.drawing",
+    "extblock": "EXTBlock.drawing",
     "metal1": "Metal1.drawing",
     "via1": "Via1.drawing",
     "metal2": "Metal2.drawing",
+    "via2": "Via2.drawing",
+    "metal3": "Metal3.drawing",
 }
 
 
@@ -170,11 +176,84 @@ def pmos_in_well(psd_margin=0.2, psd_end=None, well_margin=0.4, tap_space=0.2, t
 
 def via_stack(size=None, metal1_side=0.06, metal1_top=0.25, metal2_side=0.06, metal2_top=0.3, long_bottom=0.6):
     """A Via1 with Metal1 and Metal2 over it; the bottom of both metals runs on."""
-    drawing = Drawing()
     size = rule("V1_a") if size is None else size
-    drawing.box("via1", 0, 0, size, size)
-    drawing.box("metal1", -metal1_side, -long_bottom, size + metal1_side, size + metal1_top)
-    drawing.box("metal2", -metal2_side, -long_bottom, size + metal2_side, size + metal2_top)
+    return _via_between(("via1", "metal1", "metal2"), size, (metal1_side, metal1_top), (metal2_side, metal2_top),
+                        long_bottom)
+
+
+def via2_stack(size=None, metal2_side=0.06, metal2_top=0.3, metal3_side=0.06, metal3_top=0.3, long_bottom=0.6):
+    """A Via2 with Metal2 and Metal3 over it; the bottom of both metals runs on."""
+    size = rule("Vn_a") if size is None else size
+    return _via_between(("via2", "metal2", "metal3"), size, (metal2_side, metal2_top), (metal3_side, metal3_top),
+                        long_bottom)
+
+
+def stacked_vias(drawing=None, dx=0.0, dy=0.0):
+    """A Via2 on a Via1, every enclosure and the Metal2 and Metal3 areas at the kit's limit.
+
+    Metal1 runs on to the left and Metal2 up, and Metal3 runs on to the right,
+    so each metal has its endcap on one side and its plain enclosure on two
+    opposite sides.
+    """
+    drawing = drawing or Drawing()
+    size = rule("V1_a")
+    assert rule("Vn_a") == size
+    drawing.box("via1", dx, dy, dx + size, dy + size)
+    drawing.box("via2", dx, dy, dx + size, dy + size)
+
+    # Draw Metal1 along x
+    side, cap = rule("V1_c"), rule("V1_c1")
+    drawing.box("metal1", dx - 1.0, dy - side, dx + size + cap, dy + size + side)
+
+    # Draw Metal2 along y at its least area
+    side = max(rule("Mn_c"), rule("Vn_c"))
+    cap = rule("Vn_c1")
+    width = size + 2 * side
+    assert nm(width) == nm(rule("Mn_a"))
+    length = round(rule("Mn_d") / width, 3)
+    assert nm(width) * nm(length) == round(rule("Mn_d") * 1e6)
+    drawing.box("metal2", dx - side, dy - cap, dx + size + side, dy - cap + length)
+
+    # Draw Metal3 along x at its least area
+    side = rule("Mn_c")
+    drawing.box("metal3", dx - cap, dy - side, dx - cap + length, dy + size + side)
+    return drawing
+
+
+def resistor(width=0.5, length=2.0, contact_space=None, sal_extension=None, psd_margin=None, ext_margin=None,
+             drawing=None, dx=0.0, dy=0.0):
+    """An rppd: a PolyRes body under SalBlock with a GatPoly contact head at each end.
+
+    The body runs up from (dx, dy). SalBlock reaches sal_extension past the
+    body sides, pSD psd_margin past the poly all round, and EXTBlock covers
+    the SalBlock and reaches ext_margin past the heads, as the kit's cell
+    draws them.
+    """
+    drawing = drawing or Drawing()
+    contact_space = rule("Rppd_c") if contact_space is None else contact_space
+    sal_extension = rule("Sal_c") if sal_extension is None else sal_extension
+    psd_margin = rule("Rppd_b") if psd_margin is None else psd_margin
+    ext_margin = rule("Rppd_d") if ext_margin is None else ext_margin
+    size = rule("Cnt_a")
+    head = contact_space + size + rule("Cnt_d")
+
+    # Draw body
+    drawing.box("polyres", dx, dy, dx + width, dy + length)
+    drawing.box("salblock", dx - sal_extension, dy, dx + width + sal_extension, dy + length)
+    drawing.box("extblock", dx - sal_extension, dy, dx + width + sal_extension, dy + length)
+    drawing.box("psd", dx - psd_margin, dy - head - psd_margin, dx + width + psd_margin,
+                dy + length + head + psd_margin)
+
+    # Draw heads with their contacts
+    contact_x = dx + round((width - size) / 2 / STEP) * STEP
+    heads = ((-head, 0.0, -head - ext_margin, 0.0, -contact_space - size),
+             (length, length + head, length, length + head + ext_margin, length + contact_space))
+    for y0, y1, block_y0, block_y1, contact_y in heads:
+        drawing.box("gatpoly", dx, dy + y0, dx + width, dy + y1)
+        drawing.box("extblock", dx - ext_margin, dy + block_y0, dx + width + ext_margin, dy + block_y1)
+        drawing.box("cont", contact_x, dy + contact_y, contact_x + size, dy + contact_y + size)
+        drawing.box("metal1", contact_x - 0.15, dy + contact_y - 0.07, contact_x + size + 0.15,
+                    dy + contact_y + size + 0.07)
     return drawing
 
 
@@ -186,12 +265,17 @@ def test_clean_layouts(tmp_path):
     expect_clean("substrate tap", substrate_tap())
     expect_clean("PMOS in NWell with well tap", pmos_in_well())
     expect_clean("Via1 stack", via_stack())
+    expect_clean("Via2 stack", via2_stack())
+    expect_clean("Via2 on Via1", stacked_vias())
 
     combined = Drawing("COMBINED")
     combined.add(nmos())
     combined.add(substrate_tap(), dx=0.2, dy=-1.0)
     combined.add(pmos_in_well(), dy=3.0)
     combined.add(via_stack(), dx=3.0, dy=0.5)
+    combined.add(resistor(), dx=5.0, dy=0.5)
+    combined.add(via2_stack(), dx=3.0, dy=2.5)
+    combined.add(stacked_vias(), dx=4.0, dy=5.0)
     expect_clean("combined", combined)
 
     path = combined.write(tmp_path / "combined.gds")
@@ -352,6 +436,91 @@ def test_nwell_rules():
     expect_rule("NW.f corner 0.145 by 0.185 um off the tap", well_beside_tap(0.145, dy=0.185), "NW.f")
 
 
+def test_extblock_rules():
+    print("EXTBlock rules")
+    at_and_past("EXTB.a", lambda w: _boxes(("extblock", 0, 0, w, 1.0)), rule("EXTB_a"), rule("EXTB_a") - STEP)
+    at_and_past("EXTB.b", lambda s: _boxes(("extblock", 0, 0, 0.5, 1.0), ("extblock", 0.5 + s, 0, 1.0 + s, 1.0)),
+                rule("EXTB_b"), rule("EXTB_b") - STEP)
+    at_and_past("EXTB.c", lambda s: _boxes(("extblock", 0, 0, 0.5, 1.0), ("psd", 0.5 + s, 0, 1.0 + s, 1.0)),
+                rule("EXTB_c"), rule("EXTB_c") - STEP)
+    expect_rule("EXTB.c pSD touching an EXTBlock corner",
+                _boxes(("extblock", 0, 0, 0.5, 1.0), ("psd", 0.5, 1.0, 1.0, 2.0)), "EXTB.c")
+
+
+def test_salblock_rules():
+    print("SalBlock rules")
+    at_and_past("Sal.a", lambda w: _boxes(("salblock", 0, 0, w, 1.0)), rule("Sal_a"), rule("Sal_a") - STEP)
+    at_and_past("Sal.b", lambda s: _boxes(("salblock", 0, 0, 0.5, 1.0), ("salblock", 0.5 + s, 0, 1.0 + s, 1.0)),
+                rule("Sal_b"), rule("Sal_b") - STEP)
+
+    # Check poly and Activ under SalBlock
+    at_and_past("Sal.c", lambda e: resistor(sal_extension=e), rule("Sal_c"), rule("Sal_c") - STEP)
+    at_and_past("Sal.c", lambda e: _boxes(("activ", 0, 0, 1.0, 1.0), ("salblock", -e, -e, 1.0 + e, 1.0 + e)),
+                rule("Sal_c"), rule("Sal_c") - STEP)
+
+    # Check neighbours of a resistor
+    def beside(layer):
+        def build(s):
+            drawing = resistor()
+            x1 = -rule("Sal_c") - s
+            drawing.box(layer, x1 - 0.2, 0, x1, 2.0)
+            return drawing
+        return build
+    at_and_past("Sal.d", beside("gatpoly"), rule("Sal_d"), rule("Sal_d") - STEP)
+    at_and_past("Sal.d", beside("activ"), rule("Sal_d"), rule("Sal_d") - STEP)
+    expect_rule("Sal.d GatPoly abutting SalBlock",
+                _boxes(("salblock", 0, 0, 0.5, 1.0), ("gatpoly", 0.5, 0, 1.0, 1.0)), "Sal.d")
+    expect_clean("Sal.d GatPoly touching a SalBlock corner",
+                 _boxes(("salblock", 0, 0, 0.5, 1.0), ("gatpoly", 0.5, 1.0, 1.0, 2.0)))
+
+    at_and_past("Sal.e", lambda s: resistor(contact_space=s), rule("Sal_e"), rule("Sal_e") - STEP)
+    on_salblock = _boxes(("salblock", 0, 0, 1.0, 1.0), ("gatpoly", 0.3, 0.3, 0.7, 0.7))
+    contact_strip(on_salblock, 0.42, 0.42, below=0.12, above=0.12)
+    expect_rule("Sal.e contact on SalBlock", on_salblock, "Sal.e")
+
+
+def test_rppd_rules():
+    print("rppd rules")
+    expect_clean("rppd 0.5 by 2.0 um with square contacts", resistor())
+    expect_clean("rppd 1.0 by 5.0 um", resistor(width=1.0, length=5.0))
+    at_and_past("Rppd.a", lambda w: resistor(width=w), rule("Rppd_a"), rule("Rppd_a") - STEP)
+    at_and_past("Rppd.b", lambda m: resistor(psd_margin=m), rule("Rppd_b"), rule("Rppd_b") - STEP)
+    at_and_past("pSD.n", lambda m: resistor(psd_margin=m), rule("pSD_n"), rule("pSD_n") - STEP)
+
+    # Check contact space both ways
+    at_and_past("Rppd.c", lambda s: resistor(contact_space=s), rule("Rppd_c"), rule("Rppd_c") + STEP)
+    expect_rule(f"Rppd.c at {rule('Rppd_c') - STEP:.3f} um", resistor(contact_space=rule("Rppd_c") - STEP), "Rppd.c")
+
+    at_and_past("Rppd.d", lambda m: resistor(ext_margin=m), rule("Rppd_d"), rule("Rppd_d") - STEP)
+    expect_rule("Rppd.d EXTBlock flush with the heads", resistor(ext_margin=0.0), "Rppd.d")
+    at_and_past("Rppd.e", lambda length: resistor(length=length), rule("Rppd_e"), rule("Rppd_e") - STEP)
+
+
+def test_resistor_poly_is_no_gate():
+    print("resistor poly and gates")
+    # A gate's pSD rules would fail the resistor's pSD margin
+    assert rule("Rppd_b") < rule("pSD_i")
+    beside_nmos = nmos()
+    resistor(drawing=beside_nmos, dx=1.6, dy=0.5)
+    expect_clean("rppd beside an NMOS", beside_nmos)
+
+    # Check gates under SalBlock
+    # Their contacts lie on the SalBlock and fail Sal.e at and past the limit.
+    def blocked(drawing):
+        drawing.box("salblock", -0.2, -0.6, 1.01, 2.0)
+        return drawing
+
+    def still_checked(name, build, limit, past):
+        at = sorted({v.rule for v in found(build(limit))})
+        beyond = sorted({v.rule for v in found(build(past))})
+        print(f"  {name} under SalBlock at {limit:.3f} um: reports {', '.join(at)}")
+        print(f"  {name} under SalBlock at {past:.3f} um: reports {', '.join(beyond)}")
+        assert name not in at and name in beyond
+    still_checked("Gat.c", lambda e: blocked(nmos(endcap=e)), rule("Gat_c"), rule("Gat_c") - STEP)
+    still_checked("pSD.i", lambda m: blocked(pmos_in_well(psd_end=m)), rule("pSD_i"), rule("pSD_i") - STEP)
+    still_checked("pSD.j", lambda s: blocked(_psd_below_nmos(s)), rule("pSD_j"), rule("pSD_j") - STEP)
+
+
 def test_metal1_rules():
     print("Metal1 rules")
     at_and_past("M1.a", lambda w: _boxes(("metal1", 0, 0, w, 1.0)), rule("M1_a"), rule("M1_a") - STEP)
@@ -411,6 +580,73 @@ def test_metal2_rules():
     at_and_past("M2.d", lambda h: _boxes(("metal2", 0, 0, side, h)), height, height - STEP)
 
 
+def test_via2_rules():
+    print("Via2 rules")
+    size = rule("Vn_a")
+    at_and_past("V2.a", lambda a: via2_stack(size=a), size, size + STEP)
+    expect_rule(f"V2.a at {size - STEP:.3f} um", via2_stack(size=size - STEP), "V2.a")
+
+    def pair(s):
+        drawing = _boxes(("via2", 0, 0, size, size), ("via2", size + s, 0, 2 * size + s, size))
+        drawing.box("metal2", -0.06, -0.2, 2 * size + s + 0.06, size + 0.2)
+        drawing.box("metal3", -0.06, -0.2, 2 * size + s + 0.06, size + 0.2)
+        return drawing
+    at_and_past("V2.b", pair, rule("Vn_b"), rule("Vn_b") - STEP)
+    at_and_past("V2.c", lambda e: via2_stack(metal2_side=e), rule("Vn_c"), rule("Vn_c") - STEP)
+    at_and_past("V2.c1", lambda e: via2_stack(metal2_side=rule("Vn_c"), metal2_top=e),
+                rule("Vn_c1"), rule("Vn_c1") - STEP)
+    expect_rule("V2.c1 via off Metal2", via2_stack(metal2_side=-STEP), "V2.c1")
+
+
+def test_metal3_rules():
+    print("Metal3 rules")
+    at_and_past("M3.a", lambda w: _boxes(("metal3", 0, 0, w, 1.0)), rule("Mn_a"), rule("Mn_a") - STEP)
+    at_and_past("M3.b", lambda s: _boxes(("metal3", 0, 0, 0.2, 1.0), ("metal3", 0.2 + s, 0, 0.4 + s, 1.0)),
+                rule("Mn_b"), rule("Mn_b") - STEP)
+    at_and_past("M3.c", lambda e: via2_stack(metal3_side=e), rule("Mn_c"), rule("Mn_c") - STEP)
+    at_and_past("M3.c1", lambda e: via2_stack(metal3_side=rule("Mn_c"), metal3_top=e),
+                rule("Vn_c1"), rule("Vn_c1") - STEP)
+    expect_rule("M3.c1 via off Metal3", via2_stack(metal3_side=-STEP), "M3.c1")
+
+    side = 0.4
+    height = round(rule("Mn_d") / side, 3)
+    assert nm(side) * nm(height) == round(rule("Mn_d") * 1e6)
+    at_and_past("M3.d", lambda h: _boxes(("metal3", 0, 0, side, h)), height, height - STEP)
+
+
+def test_stacked_vias():
+    print("Via2 on Via1")
+    expect_clean("Via2 on Via1 at every limit", stacked_vias())
+
+    # Check that each metal of the stack is still checked
+    def shrunk(layer, x0, y0, x1, y1):
+        drawing = stacked_vias()
+        index = drawing.layout.layer(*TECH.layer(LAYER_NAMES[layer]))
+        drawing.cell.shapes(index).clear()
+        drawing.box(layer, x0, y0, x1, y1)
+        return drawing
+    size = rule("V1_a")
+    side, cap = rule("Mn_c"), rule("Vn_c1")
+    length = round(rule("Mn_d") / rule("Mn_a"), 3)
+    expect_rule("Metal2 of the stack under its least area",
+                shrunk("metal2", -side, -cap, size + side, -cap + length - STEP), "M2.d")
+    expect_rule("Metal3 of the stack under its least area",
+                shrunk("metal3", -cap, -side, -cap + length - STEP, size + side), "M3.d")
+    expect_rule("Metal2 of the stack flush with both vias",
+                shrunk("metal2", -side, 0.0, size + side, length), "V2.c1")
+    expect_rule("Metal3 of the stack flush with Via2",
+                shrunk("metal3", 0.0, -side, length, size + side), "M3.c1")
+
+    # Check a Via2 half over a Via1
+    # The kit sets no space or overlap between vias of different levels.
+    shifted = via_stack()
+    shifted.add(via2_stack(), dx=size / 2)
+    expect_clean("Via2 half over a Via1", shifted)
+    crowded = stacked_vias()
+    crowded.box("via2", -rule("Vn_b") + STEP - size, 0, -rule("Vn_b") + STEP, size)
+    expect_rule("second Via2 beside the stack", crowded, "V2.b")
+
+
 def _garbled(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(GARBLED_BYTES)
@@ -433,6 +669,30 @@ def test_inputs_that_cannot_be_checked(tmp_path):
         "layer outside the kit map": lambda: check_layout(_with_layer(250, 0), "TOP", TECH),
         "layer the check does not model": lambda: check_layout(
             _with_layer(*TECH.layer("ThickGateOx.drawing")), "TOP", TECH),
+        "rsil marker the check does not model": lambda: check_layout(
+            _with_layer(*TECH.layer("RES.drawing")), "TOP", TECH),
+        "missing rppd rule": lambda: check_layout(resistor().layout, "TOP", _tech_without("Rppd_c")),
+        "SalBlock rule that is not a length": lambda: check_layout(
+            resistor().layout, "TOP", _tech_with("Sal_e", "0.2 um")),
+        "SalBlock outside the kit map": lambda: check_layout(
+            resistor().layout, "TOP", _tech_without_layer("SalBlock.drawing")),
+        "PolyRes over Activ": lambda: check_layout(_resistor_over_activ().layout, "TOP", TECH),
+        "PolyRes without SalBlock": lambda: check_layout(
+            _boxes(("polyres", 0, 0, 0.5, 2.0), ("psd", -0.2, -0.2, 0.7, 2.2)).layout, "TOP", TECH),
+        "rhigh resistor": lambda: check_layout(_rhigh().layout, "TOP", TECH),
+        "Via3 the check does not model": lambda: check_layout(
+            _with_layer(*TECH.layer("Via3.drawing"), drawing=stacked_vias()), "TOP", TECH),
+        "Metal4 the check does not model": lambda: check_layout(
+            _with_layer(*TECH.layer("Metal4.drawing"), drawing=stacked_vias()), "TOP", TECH),
+        "TopMetal1 the check does not model": lambda: check_layout(
+            _with_layer(*TECH.layer("TopMetal1.drawing"), drawing=stacked_vias()), "TOP", TECH),
+        "missing Via2 rule": lambda: check_layout(stacked_vias().layout, "TOP", _tech_without("Vn_a")),
+        "Via2 rule that is not a length": lambda: check_layout(
+            stacked_vias().layout, "TOP", _tech_with("Vn_c1", None)),
+        "Via2 rule off the database grid": lambda: check_layout(
+            stacked_vias().layout, "TOP", _tech_with("Vn_b", 0.2205)),
+        "Metal3 outside the kit map": lambda: check_layout(
+            stacked_vias().layout, "TOP", _tech_without_layer("Metal3.drawing")),
     }
     for label, call in cases.items():
         with pytest.raises(CheckError) as error:
@@ -449,11 +709,17 @@ def test_inputs_that_cannot_be_checked(tmp_path):
     labelled.cell.shapes(index).insert(db.Text("VDD", 0, 0))
     expect_clean("text on TEXT.drawing", labelled)
 
+    pinned = stacked_vias()
+    index = pinned.layout.layer(*TECH.layer("Metal3.pin"))
+    pinned.cell.shapes(index).insert(db.Box(0, 0, 50, 50))
+    expect_clean("tiny Metal3.pin shape", pinned)
+
 
 def test_command_line(tmp_path):
     print("command line")
     clean = Drawing("CLEAN")
     clean.add(nmos())
+    clean.add(resistor(), dx=2.0, dy=0.5)
     clean_path = clean.write(tmp_path / "clean.gds")
     result = _run(clean_path, "CLEAN")
     assert result.returncode == 0, result.stdout + result.stderr
@@ -495,8 +761,42 @@ def _tech_with(key, value):
     return dataclasses.replace(TECH, rules=rules)
 
 
-def _with_layer(layer, datatype):
-    drawing = via_stack()
+def _tech_without_layer(name):
+    layers = dict(TECH.layers)
+    del layers[name]
+    return dataclasses.replace(TECH, layers=layers)
+
+
+def _psd_below_nmos(space):
+    drawing = nmos()
+    drawing.box("psd", -0.3, -space - 0.4, 0.9, -space)
+    return drawing
+
+
+def _resistor_over_activ():
+    drawing = resistor()
+    drawing.box("activ", -0.1, 0.8, 0.6, 1.2)
+    return drawing
+
+
+def _rhigh():
+    drawing = resistor()
+    drawing.box("nsd", -0.3, -1.0, 0.8, 3.0)
+    return drawing
+
+
+def _via_between(layers, size, lower, upper, long_bottom):
+    """A square via with a metal below and above; each metal reaches (side, top) past it and runs on below."""
+    via, lower_layer, upper_layer = layers
+    drawing = Drawing()
+    drawing.box(via, 0, 0, size, size)
+    for layer, (side, top) in ((lower_layer, lower), (upper_layer, upper)):
+        drawing.box(layer, -side, -long_bottom, size + side, size + top)
+    return drawing
+
+
+def _with_layer(layer, datatype, drawing=None):
+    drawing = drawing or via_stack()
     index = drawing.layout.layer(layer, datatype)
     drawing.cell.shapes(index).insert(db.Box(0, 0, 1000, 1000))
     return drawing.layout

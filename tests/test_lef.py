@@ -122,6 +122,27 @@ def test_numbers():
     assert lef._um(1005) == "1.005" and lef._um(-220) == "-0.22" and lef._um(0) == "0" and lef._um(4000) == "4"
 
 
+def test_metal3_under_obs():
+    print("Metal3 goes under OBS but for the bias straps")
+    shapes = metal() + [
+        Box("Metal3.drawing", 700, 900, 1500, 1100, "TAIL"),
+        Box("Metal3.drawing", 200, 1500, 600, 1700, "A"),
+        Box("Metal3.drawing", 1250, 700, 1450, 2000, "VRFN"),
+    ]
+    pins, obstruction = blocks(lef.write_lef("probe", WIDTH, PORTS, shapes))
+    blocked = rects(obstruction)
+    print(f"  OBS layers {list(blocked)}")
+
+    # check OBS, then the pins
+    assert list(blocked) == ["Metal1", "Metal2", "Metal3"]
+    assert sorted(blocked["Metal3"]) == [("0.2", "1.5", "0.6", "1.7"), ("0.7", "0.9", "1.5", "1.1")]
+    assert set(rects(pins["A"])) == {"Metal1"}
+    assert rects(pins["VRFN"])["Metal3"] == [("1.25", "0.7", "1.45", "2")]
+
+    # omit an unused Metal3
+    assert "Metal3" not in lef.write_lef("probe", WIDTH, PORTS, metal())
+
+
 def test_port_without_metal():
     print("port without metal")
     with pytest.raises(ValueError, match="SLEEP"):

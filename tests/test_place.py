@@ -4,7 +4,7 @@ import dataclasses
 
 import pytest
 
-from fabcml.place import DeviceSpec, Pitch, PlacementError, place
+from fabcml.place import CROSSING, DeviceSpec, Pitch, PlacementError, block_length, place, strip_offsets
 
 PITCH = Pitch(end=340, inner=380, gap=210, margin=200, site=480)
 
@@ -316,3 +316,189 @@ def test_bad_limit_fails(limit):
     print(f"placing with deterministic limit {limit!r}")
     with pytest.raises(PlacementError):
         place("mcml_bad", [GOOD], [], PITCH, det_limit=limit)
+
+
+def row_order(placement, row):
+    return [device.name for device in placement.devices if device.row == row]
+
+
+CHAIN = [
+    DeviceSpec("XM1", "n", 1, 1000, 130, "A", "B", "G"),
+    DeviceSpec("XM2", "n", 1, 800, 130, "B", "C", "G"),
+    DeviceSpec("XM3", "n", 1, 600, 130, "C", "D", "G"),
+    DeviceSpec("XMP", "p", 1, 600, 300, "VDD", "D", "G"),
+]
+
+
+@pytest.mark.parametrize("names", [["XM1", "XM3", "XM2"], ["XM2", "XM3", "XM1"]])
+def test_order_is_followed(names):
+    print(f"placing the chain in the order {names}")
+    placement = place("mcml_order", CHAIN, [], PITCH, order={"n": names, "p": ["XMP"]})
+    show(placement)
+    check_legal(CHAIN, [], placement, PITCH)
+
+    # check against the free placement
+    assert row_order(place("mcml_order", CHAIN, [], PITCH), "n")[1] == "XM2"
+
+    # The second order puts XM1, the anchor that breaks the mirror symmetry, last
+    assert row_order(placement, "n") == names
+    assert row_order(placement, "p") == ["XMP"]
+
+
+@pytest.mark.parametrize("order, label", [
+    ([["XM1", "XM2", "XM3"]], "list, not a dict"),
+    ({"x": ["XM1"]}, "unknown row"),
+    ({"n": "XM1 XM2 XM3"}, "names as one string"),
+    ({"n": ["XM1", "XM2", 3]}, "number among the names"),
+    ({"n": ["XM1", "XM2"]}, "missing device"),
+    ({"n": ["XM1", "XM2", "XM3", "XM9"]}, "unknown device"),
+    ({"n": ["XM1", "XM2", "XM3", "XM2"]}, "repeated device"),
+    ({"n": ["XM1", "XM2", "XMP"]}, "device of the other row"),
+    ({"p": []}, "empty row that has a device"),
+])
+def test_bad_order_fails(order, label):
+    print(f"placing with a bad order: {label}")
+    with pytest.raises(PlacementError) as caught:
+        place("mcml_bad", CHAIN, [], PITCH, order=order)
+    print(f"  raised: {caught.value}")
+    assert "mcml_bad" in str(caught.value)
+
+
+def test_empty_list_order_fails():
+    print("placing with an empty list as the order")
+    with pytest.raises(PlacementError):
+        place("mcml_bad", CHAIN, [], PITCH, order=[])
+
+
+def crossing_gaps(specs, placement, pitch, row):
+    """Distances from each far-rail strip of row to the other row's blocks."""
+    by_name = {spec.name: spec for spec in specs}
+    far = {"n": "VDD", "p": "VSS"}[row]
+    strips = [device.x + offset for device in placement.devices if device.row == row
+              for offset, net in zip(strip_offsets(by_name[device.name], pitch), device.regions) if net == far]
+    blocks = [(device.x, device.x + block_length(by_name[device.name], pitch))
+              for device in placement.devices if device.row != row]
+    return [max(x0 - centre, centre - x1) for centre in strips for x0, x1 in blocks]
+
+
+@pytest.mark.parametrize("row", ["n", "p"])
+@pytest.mark.parametrize("length, far, sites", [
+    (1855, True, 7),
+    (1860, True, 7),
+    (1865, True, 8),
+    (1865, False, 7),
+])
+def test_crossing_strip_keepout(row, length, far, sites):
+    # The long device fills 7 sites on its own. Beside its far-rail strip, the other row has
+    # 3160 - 620 = 2540 nm left, which a block of gate length 1860 fills exactly.
+    other = "p" if row == "n" else "n"
+    rail = {"n": "VDD", "p": "VSS"}[row]
+    print(f"placing a {row} strip to {rail if far else 'no rail'} beside a {other} block of gate length {length}")
+    specs = [
+        DeviceSpec("XML", row, 1, 960 if row == "n" else 720, 2280, rail if far else "S", "X", "G"),
+        DeviceSpec("XMO", other, 1, 720 if row == "n" else 960, length, "A", "Y", "H"),
+    ]
+    placement = place("mcml_cross", specs, [], PITCH)
+    show(placement)
+    check_legal(specs, [], placement, PITCH)
+
+    # check the keep-out and the width
+    gaps = crossing_gaps(specs, placement, PITCH, row)
+    print(f"  strip to block {gaps} nm")
+    assert all(gap >= CROSSING for gap in gaps)
+    assert len(gaps) == int(far)
+    assert placement.width == sites * PITCH.site
+
+
+@pytest.mark.parametrize("source, sites", [("VDD", 15), ("S", 14)])
+def test_crossing_widens_horizon(source, sites):
+    # Lined up from the margin, the devices bound the model at exactly 14 sites. The keep-out
+    # starts the 6110 nm p block 420 nm further right, past that bound.
+    print(f"placing a long p block over an n strip to {source}")
+    specs = [
+        DeviceSpec("XMN", "n", 1, 960, 130, source, "X", "G"),
+        DeviceSpec("XMP", "p", 1, 720, 5430, "A", "Y", "H"),
+    ]
+    placement = place("mcml_horizon", specs, [], PITCH)
+    show(placement)
+    check_legal(specs, [], placement, PITCH)
+    assert all(gap >= CROSSING for gap in crossing_gaps(specs, placement, PITCH, "n"))
+    assert placement.width == sites * PITCH.site
+
+
+@pytest.mark.parametrize("row, far, near", [("n", "VDD", "VSS"), ("p", "VSS", "VDD")])
+@pytest.mark.parametrize("length, breaks", [(495, 1), (500, 0)])
+def test_short_gate_keeps_contact_end(row, far, near, length, breaks):
+    print(f"placing a {row} gate of {length} nm from {far} to X beside a device on X")
+    width = 1000 if row == "n" else 600
+    specs = [
+        DeviceSpec("XM1", row, 1, width, length, far, "X", "G1"),
+        DeviceSpec("XM2", row, 1, width, 130, "X", near, "G2"),
+    ]
+    placement = place("mcml_contact", specs, [], PITCH)
+    show(placement)
+    check_legal(specs, [], placement, PITCH)
+
+    # A short gate's only end off the far rail is X, so sharing X would cover its contact
+    assert placement.breaks == breaks
+
+
+@pytest.mark.parametrize("row, far", [("n", "VDD"), ("p", "VSS")])
+@pytest.mark.parametrize("source, drain, flipped", [("far", "X", True), ("X", "far", False)])
+def test_short_gate_turns_far_rail_inward(row, far, source, drain, flipped):
+    print(f"placing two fingers of a {row} gate from {source} to {drain}")
+    source, drain = (far if net == "far" else net for net in (source, drain))
+    specs = [DeviceSpec("XM1", row, 2, 600, 130, source, drain, "G")]
+    placement = place("mcml_turn", specs, [], PITCH)
+    show(placement)
+    check_legal(specs, [], placement, PITCH)
+    assert placement.devices[0].flipped == flipped
+    assert placement.devices[0].regions == ("X", far, "X")
+
+
+@pytest.mark.parametrize("row, far", [("n", "VDD"), ("p", "VSS")])
+def test_short_gate_between_far_rails_fails(row, far):
+    print(f"placing a {row} gate of 495 nm with both ends on {far}")
+    with pytest.raises(PlacementError) as caught:
+        place("mcml_bad", [DeviceSpec("XM1", row, 1, 600, 495, far, far, "G")], [], PITCH)
+    print(f"  raised: {caught.value}")
+    assert "mcml_bad" in str(caught.value) and far in str(caught.value)
+
+    # place the same long gate
+    placement = place("mcml_long", [DeviceSpec("XM1", row, 1, 600, 500, far, far, "G")], [], PITCH)
+    assert placement.devices[0].regions == (far, far)
+
+
+def test_resistors_never_share():
+    print("placing two rppd bodies that meet on one head net")
+    specs = [
+        DeviceSpec("XR1", "n", 1, 500, 500, "A", "B", "", kind="rppd"),
+        DeviceSpec("XR2", "n", 1, 500, 500, "B", "C", "", kind="rppd"),
+    ]
+    placement = place("mcml_rppd", specs, [], PITCH)
+    show(placement)
+
+    # check block length and gap
+    left, right = placement.devices
+    assert block_length(specs[0], PITCH) == 500 + 1220
+    assert placement.breaks == 1
+    assert right.x - (left.x + 1720) == PITCH.gap
+    assert left.gates_x == right.gates_x == ()
+    assert left.regions[-1] == right.regions[0] == "B"
+
+
+RESISTOR = DeviceSpec("XR1", "n", 1, 500, 500, "A", "B", "", kind="rppd")
+
+
+@pytest.mark.parametrize("device, label", [
+    (dataclasses.replace(RESISTOR, fingers=2), "resistor of two bodies"),
+    (dataclasses.replace(RESISTOR, kind="cap"), "unknown kind"),
+    (dataclasses.replace(RESISTOR, drain=""), "resistor without a second head"),
+    (dataclasses.replace(GOOD, kind="rppd", fingers=3), "transistor turned resistor with fingers"),
+])
+def test_garbled_resistor_fails(device, label):
+    print(f"placing a garbled resistor: {label}")
+    with pytest.raises(PlacementError) as caught:
+        place("mcml_bad", [device], [], PITCH)
+    print(f"  raised: {caught.value}")
+    assert "mcml_bad" in str(caught.value)

@@ -6,10 +6,10 @@ import time
 import klayout.db as db
 import pytest
 
-from fabcml import draw, route
+from fabcml import draw, route, template
 from fabcml.template import Box
 
-SPACE = {"Metal1.drawing": 180, "Metal2.drawing": 210}
+SPACE = {"Metal1.drawing": 180, "Metal2.drawing": 210, "Metal3.drawing": 210}
 VIA_SPACE = 220
 ROWS = (1000, 1600, 2200)
 
@@ -37,14 +37,14 @@ def run(terminals, columns, rows=ROWS, extra=(), **options):
 
 
 def spacing_errors(shapes):
-    """Pairs of shapes that break the Metal space between nets or the Via1 space."""
+    """Pairs of shapes that break the Metal space between nets or the via space."""
     errors = []
     for index, first in enumerate(shapes):
         for second in shapes[index + 1:]:
             if first.layer != second.layer or first == second:
                 continue
             gap = distance(first, second)
-            if first.layer == "Via1.drawing" and gap < VIA_SPACE:
+            if first.layer in ("Via1.drawing", "Via2.drawing") and gap < VIA_SPACE:
                 errors.append((first, second, gap))
             elif first.layer in SPACE and first.net != second.net and gap < SPACE[first.layer]:
                 errors.append((first, second, gap))
@@ -244,3 +244,292 @@ def test_timeout_fails():
     print(f"  {caught.value}")
     assert caught.value.status in ("UNKNOWN", "FEASIBLE")
     assert "group" in str(caught.value) and caught.value.status in str(caught.value)
+
+
+def walled_case():
+    """Net A must pass a wall of net Z on Metal1 and Metal2."""
+    terminals = [strip("A", 500, 800, 1400), strip("A", 2500, 800, 1400)]
+    wall = [Box("Metal1.drawing", 1420, 0, 1580, 3000, "Z"), Box("Metal2.drawing", 860, 0, 2140, 3000, "Z")]
+    return terminals, [500, 1000, 1500, 2000, 2500], wall
+
+
+def via_points(shapes, layer):
+    return {((box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2) for box in shapes if box.layer == layer}
+
+
+def test_metal3_passes_wall():
+    print("a wall on Metal1 and Metal2 needs Metal3")
+    terminals, columns, wall = walled_case()
+    with pytest.raises(route.RoutingError) as caught:
+        run(terminals, columns, extra=wall)
+    print(f"  Metal2 on top: {caught.value}")
+    assert caught.value.status == "INFEASIBLE"
+
+
+    # route over the wall on Metal3
+    result, fixed = run(terminals, columns, extra=wall, top_layer="Metal3")
+    layers = {box.layer for box in result.shapes}
+    print(f"  Metal3 on top: {sorted(layers)}")
+    assert {"Metal3.drawing", "Via2.drawing"} <= layers
+    assert result.vias == 4
+    assert not via_points(result.shapes, "Via1.drawing") & via_points(result.shapes, "Via2.drawing")
+    assert not spacing_errors(fixed + result.shapes)
+
+    # route again without the wall
+    open_field, _ = run(terminals, columns, top_layer="Metal3")
+    assert {box.layer for box in open_field.shapes} == {"Metal1.drawing"}
+
+
+@pytest.mark.parametrize("top", ["Metal9", "Metal1", "metal3", ""])
+def test_unknown_top_layer_fails(top):
+    print(f"route with top layer {top!r}")
+    terminals = [strip("X", 500, 800, 1400), strip("X", 1500, 800, 1400)]
+    with pytest.raises(route.RoutingError) as caught:
+        run(terminals, [500, 1000, 1500], top_layer=top)
+    print(f"  {caught.value}")
+    assert caught.value.status == "MODEL_INVALID"
+    assert "top layer" in str(caught.value)
+
+
+def test_stacked_vias_refused():
+    print("the only route over the wall stacks Via2 on Via1")
+    terminals, columns, wall = walled_case()
+
+    # One row leaves no Metal2 hop between a Via1 and a Via2; their pads keep the space to the wall
+    with pytest.raises(route.RoutingError) as caught:
+        run(terminals, columns, rows=(1000,), extra=wall, top_layer="Metal3")
+    print(f"  one row: {caught.value}")
+    assert caught.value.status == "INFEASIBLE"
+
+    # check the rule's reach
+    grid = route._Grid(columns, [1000, 1600], layers=route.LAYERS)
+    vias = {element.a: position for position, element in enumerate(grid.elements) if element.kind == "via"}
+    pairs = {tuple(sorted(pair)) for pair in grid.via_pairs}
+    stacked = tuple(sorted((vias["Metal1", 0, 0], vias["Metal2", 0, 0])))
+    beside = tuple(sorted((vias["Metal1", 0, 0], vias["Metal2", 1, 0])))
+    above = tuple(sorted((vias["Metal1", 0, 0], vias["Metal2", 0, 1])))
+    print(f"  {len(pairs)} via pairs; stacked {stacked in pairs}, beside {beside in pairs}, above {above in pairs}")
+    assert stacked in pairs
+    assert len(pairs) == 2 * len(columns)
+    assert beside not in pairs and above not in pairs
+
+
+@pytest.mark.parametrize("rounds", [1, 2])
+def test_negotiation_rounds_limit(rounds):
+    print(f"two crossing nets with {rounds} negotiation rounds")
+    # Both seeds take the crossing on Metal1 in round 1; round 2 sends one over Metal2, and after one
+    # round the net routed second is seeded again around the first
+    terminals = [strip("A", 500, 800, 1400), strip("A", 1500, 800, 1400),
+                 strip("B", 1000, 200, 700), strip("B", 1000, 1900, 2400)]
+    columns, rows = [500, 1000, 1500], (450, 1000, 1600, 2200)
+    lines = []
+    result, fixed = run(terminals, columns, rows=rows, rounds=rounds, log=lines.append)
+    reseeded = [line for line in lines if line.endswith("seeded again around routed metal")]
+    print(f"  {len(reseeded)} groups seeded again")
+    assert {box.net for box in result.shapes} == {"A", "B"}
+    assert not spacing_errors(fixed + result.shapes)
+    assert len(reseeded) == (1 if rounds == 1 else 0)
+
+
+def test_repair_that_finds_no_route_fails():
+    print("two crossing nets with Metal1 alone, one round")
+    terminals = [strip("A", 500, 800, 1400), strip("A", 1500, 800, 1400),
+                 strip("B", 1000, 200, 700), strip("B", 1000, 1900, 2400)]
+    columns, rows = [500, 1000, 1500], (450, 1000, 1600, 2200)
+    # cover the area with Metal2 of another net, which leaves Metal1 alone to cross on
+    wall = [Box("Metal2.drawing", 0, 0, 4000, 2600, "W")]
+    lines = []
+    with pytest.raises(route.RoutingError) as caught:
+        run(terminals, columns, rows=rows, rounds=1, extra=wall, log=lines.append)
+    lifts = [line for line in lines if f"of {route.RIP_UPS} lifts" in line]
+    print(f"  {caught.value}; {len(lifts)} rip-ups logged")
+    assert caught.value.status == "INFEASIBLE"
+    assert f"no route after {route.RIP_UPS} rip-ups" in str(caught.value)
+    assert len(lifts) == route.RIP_UPS
+
+
+@pytest.mark.parametrize("rounds", [0, -1, 1.5, True])
+def test_bad_rounds_fail(rounds):
+    print(f"route with {rounds!r} negotiation rounds")
+    terminals, columns = crossing_case()
+    with pytest.raises(route.RoutingError) as caught:
+        run(terminals, columns, rounds=rounds)
+    assert caught.value.status == "MODEL_INVALID"
+
+
+def strap(net="VRFN", width=4500):
+    y0, y1 = template.VRFN_STRAP
+    return draw.Terminal(net, Box("Metal2.drawing", 0, y0, width, y1, net), "strap")
+
+
+def test_strap_clusters():
+    print("strap net terminals split by their gap in x")
+    assert route._base("VRFN#3") == "VRFN" and route._base("VRFN") == "VRFN"
+
+    # Split at a gap over STRAP_CLUSTER
+    for gap, names in ((2000, ["VRFN"]), (2005, ["VRFN#1", "VRFN#2"])):
+        near, far = strip("VRFN", 500, 800, 1400), strip("VRFN", 660 + gap, 800, 1400)
+        split = route._split_straps({"VRFN": [near, strap(), far]}, ("VDD", "VSS"), ())
+        print(f"  {gap} nm apart: {sorted(split)}")
+        assert sorted(split) == names
+        for name, group in split.items():
+            assert [t.kind for t in group].count("strap") == 1
+            assert {t.net for t in group} == {name}
+            assert {t.shape.net for t in group} == {"VRFN"}
+    assert [t.shape for t in split["VRFN#1"]] == [near.shape, strap().shape]
+    assert [t.shape for t in split["VRFN#2"]] == [far.shape, strap().shape]
+
+    # Keep pins, supplies, a lone terminal and a net without a strap whole
+    apart = [strip("VRFN", 500, 800, 1400), strap(), strip("VRFN", 3500, 800, 1400)]
+    lone = [strip("VRFN", 500, 800, 1400), strap()]
+    loose = [strip("X", 500, 800, 1400), strip("X", 3500, 800, 1400)]
+    rails = [strip("VSS", 500, 800, 1400), strap("VSS"), strip("VSS", 3500, 800, 1400)]
+    assert route._split_straps({"VRFN": apart}, ("VDD", "VSS"), ["VRFN"]) == {"VRFN": apart}
+    assert route._split_straps({"VRFN": apart}, ("VDD", "VSS", "VRFN"), ()) == {"VRFN": apart}
+    assert route._split_straps({"VSS": rails}, ("VDD", "VSS"), ()) == {"VSS": rails}
+    assert route._split_straps({"VRFN": lone}, ("VDD", "VSS"), ()) == {"VRFN": lone}
+    assert route._split_straps({"X": loose}, ("VDD", "VSS"), ()) == {"X": loose}
+
+
+def test_strap_clusters_routed():
+    print("two clusters of a strap net reach the strap on their own")
+    terminals = [strip("VRFN", 500, 800, 1400), strip("VRFN", 1000, 800, 1400), strap(),
+                 strip("VRFN", 3500, 800, 1400), strip("VRFN", 4000, 800, 1400)]
+    result, fixed = run(terminals, [500, 1000, 1500, 2000, 2500, 3000, 3500, 4000], rows=(560, 1000, 1600))
+    groups = [solve.group for solve in result.solves]
+    vias = sorted(via_points(result.shapes, "Via1.drawing"))
+    print(f"  groups {groups}, Via1 at {vias}")
+    assert groups == [("VRFN#1",), ("VRFN#2",)]
+    assert {box.net for box in result.shapes} == {"VRFN"}
+    assert not spacing_errors(fixed + result.shapes)
+
+    # Join each cluster to the strap, not to the other cluster
+    assert any(x < 1500 for x, _ in vias) and any(x > 3000 for x, _ in vias)
+    assert not any(box.x0 < 1500 and box.x1 > 3000 for box in result.shapes)
+    region = merged_metal1(fixed + result.shapes, "VRFN")
+    cuts, metal2 = db.Region(), db.Region()
+    for box in fixed + result.shapes:
+        if box.layer in ("Via1.drawing", "Metal2.drawing"):
+            (cuts if box.layer == "Via1.drawing" else metal2).insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+    metal2.merge()
+    bar = strap().shape
+    joined = metal2.interacting(db.Region(db.Box(bar.x0, bar.y0, bar.x1, bar.y1)))
+    for cluster in ((500, 1000), (3500, 4000)):
+        points = db.Region()
+        for x in cluster:
+            points.insert(db.Box(x - 10, 990, x + 10, 1010))
+        pieces = region.interacting(points)
+        print(f"  cluster {cluster}: {pieces.count()} Metal1 piece, {cuts.interacting(pieces).count()} Via1 on it")
+        assert pieces.count() == 1
+        assert cuts.interacting(pieces).inside(joined).count() == 1
+
+
+def test_via1_via2_pairs():
+    print("a Via1 and a Via2 keep the via space")
+    # Cuts 215 nm apart at columns 500 and 905, 225 nm apart at 905 and 1320
+    grid = route._Grid([500, 905, 1320], [1000, 1415], layers=route.LAYERS)
+    vias = {element.a: position for position, element in enumerate(grid.elements) if element.kind == "via"}
+    pairs = {tuple(sorted(pair)) for pair in grid.via_pairs}
+
+    def paired(first, second):
+        one, other = grid.elements[vias[first]], grid.elements[vias[second]]
+        dx, dy = route._gap(one.shapes[0], other.shapes[0])
+        result = tuple(sorted((vias[first], vias[second]))) in pairs
+        print(f"  {one.shapes[0].layer} {first[1:]} and {other.shapes[0].layer} {second[1:]}: "
+              f"{dx} x {dy} nm apart, pair {result}")
+        return result
+    assert paired(("Metal1", 0, 0), ("Metal2", 1, 0))
+    assert paired(("Metal2", 0, 0), ("Metal1", 1, 0))
+    assert not paired(("Metal1", 1, 0), ("Metal2", 2, 0))
+    assert not paired(("Metal2", 1, 0), ("Metal1", 2, 0))
+
+    # Keep a diagonal pair 225 nm apart in y
+    assert not paired(("Metal1", 0, 0), ("Metal2", 1, 1))
+
+    # check the routed wall case
+    terminals, columns, wall = walled_case()
+    result, _ = run(terminals, columns, extra=wall, top_layer="Metal3")
+    for x1, y1 in via_points(result.shapes, "Via1.drawing"):
+        for x2, y2 in via_points(result.shapes, "Via2.drawing"):
+            assert abs(x1 - x2) - route.VIA >= VIA_SPACE or abs(y1 - y2) - route.VIA >= VIA_SPACE
+
+
+def test_metal3_rows():
+    print("Metal3 and Via2 stay inside METAL3_ROWS")
+    rows = [690, 700, 1600, 3080, 3090]
+    grid = route._Grid([500, 1000], rows, layers=route.LAYERS)
+    metal3 = [element for element in grid.elements if element.a[0] == "Metal3" or element.b[0] == "Metal3"]
+    used = {grid.rows[node[2]] for element in metal3 for node in (element.a, element.b)}
+    runs = {grid.rows[element.a[2]] for element in metal3 if element.kind == "edge" and element.a[2] == element.b[2]}
+    cuts = {grid.rows[element.a[2]] for element in metal3 if element.kind == "via"}
+    print(f"  Metal3 rows {sorted(used)}, runs on {sorted(runs)}, Via2 on {sorted(cuts)}")
+    assert route.METAL3_ROWS == (700, 3080)
+    assert used == {700, 1600, 3080}
+    assert runs == cuts == {700, 1600, 3080}
+    half = route.VIA_PAD // 2
+    assert all(shape.y0 >= 700 - half and shape.y1 <= 3080 + half for element in metal3 for shape in element.shapes
+               if shape.layer in ("Metal3.drawing", "Via2.drawing"))
+
+    # Keep Metal1 and Metal2 on every row
+    below = {grid.rows[element.a[2]] for element in grid.elements if element.kind == "via" and element.a[0] == "Metal1"}
+    assert below == set(rows)
+
+
+def test_pad_keepout_above_metal2():
+    print("an access pad keeps Via2 and Metal3 away")
+    grid = route._Grid([480, 960], [1000], 480, layers=route.LAYERS)
+    pad = grid.pads[("Metal1", 0, 0)]
+    keepout = {shape.layer: shape for shape in grid.elements[pad].keepout}
+    print(f"  keepout {sorted(keepout)}")
+    assert sorted(keepout) == ["Metal2.drawing", "Metal3.drawing", "Via1.drawing", "Via2.drawing"]
+    for layer, size in (("Via1", route.VIA), ("Via2", route.VIA), ("Metal2", route.VIA_PAD), ("Metal3", route.VIA_PAD)):
+        assert keepout[f"{layer}.drawing"] == route._square(f"{layer}.drawing", 480, 1000, size, route.KEEPOUT)
+
+    # Exclude the Via2 on the pad
+    via2 = next(position for position, element in enumerate(grid.elements)
+                if element.kind == "via" and element.a == ("Metal2", 0, 0))
+    assert (pad, via2) in grid.keepouts
+
+    # Seal every track under Metal3
+    pin = draw.Terminal("P", Box("Metal1.drawing", 620, 1400, 880, 1810, "P"), "gate")
+    lid = Box("Metal3.drawing", 0, 900, 2000, 2300, "B")
+    options = dict(rows=(1000, 1480, 1730, 2200), pins=["P"], track_pitch=480)
+    open_field, _ = run([pin], [300, 480, 750, 960, 1440], **options)
+    assert open_field.access["P"]
+    with pytest.raises(route.RoutingError) as caught:
+        run([pin], [300, 480, 750, 960, 1440], extra=[lid], **options)
+    print(f"  under Metal3: {caught.value}")
+    assert caught.value.status == "INFEASIBLE"
+
+
+def ripup_case():
+    """Net A, routed first, takes the only way of net B across row 1000; Metal2 is another net's."""
+    terminals = [strip("A", 500, 800, 1200), strip("A", 2500, 800, 1200),
+                 strip("B", 1500, 200, 600), strip("B", 1500, 1500, 1700)]
+    lid = [Box("Metal2.drawing", 0, 0, 3000, 3000, "W")]
+    return terminals, [500, 1000, 1500, 2000, 2500], (400, 1000, 1600, 2200), lid
+
+
+@pytest.mark.parametrize("rounds", [1, route.NEGOTIATION_ROUNDS])
+def test_rip_up(rounds):
+    print(f"a net that cuts off a later net, {rounds} negotiation rounds")
+    terminals, columns, rows, lid = ripup_case()
+    lines = []
+    result, fixed = run(terminals, columns, rows=rows, extra=lid, rounds=rounds, order=["A"], log=lines.append)
+    repairs = [line for line in lines if "rip-up" in line or "seeded again" in line]
+    for line in repairs:
+        print(f"  {line}")
+    assert [solve.group for solve in result.solves] == [("A",), ("B",)]
+    assert not spacing_errors(fixed + result.shapes)
+    for net in ("A", "B"):
+        assert merged_metal1(fixed + result.shapes, net).count() == 1
+
+    # Lift A once after one round, and converge without repairs
+    if rounds == 1:
+        assert any(line.endswith(f"B: no route beside routed metal; rip-up 1 of {route.RIP_UPS} lifts A")
+                   for line in lines)
+        assert any(line.endswith("A: seeded again around routed metal") for line in lines)
+    else:
+        assert any(line.endswith(" 0 contested elements") for line in lines)
+        assert not repairs
+    assert result.wire_nm == 5600

@@ -3,6 +3,7 @@
 import re
 import sys
 from dataclasses import dataclass
+from functools import cache
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -10,7 +11,9 @@ for folder in (ROOT, ROOT / "benches" / "sizing"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
+import connections  # noqa: E402
 from common import CORNERS, HIGH_DROP, LOW_DROP, RANGE_FIGURES, fig, output_range  # noqa: E402
+from connections import MatchError, Role  # noqa: E402
 from fabcml.ngspice import Deck  # noqa: E402
 
 CELL = ROOT / "benches" / "bias" / "mcml_bias.spice"
@@ -31,14 +34,21 @@ MIRROR_RATIO = 3
 # IREF source: a PMOS mirror whose diode side runs from a supply that is not counted
 SOURCE_PMOS = "w=2.88u l=2u ng=4"
 
-# Loop breaks: amplifier output terminals (device, node position) moved off the bias net
+# Loop breaks: the amplifier's output devices, whose terminal on the bias net moves to BREAK
 BREAKS = {
-    "vrfn": ((("XMA2", 1), ("XMA4", 1)), "VRFN"),
-    "vrfp": ((("XMB5", 1), ("XMB8", 1)), "VRFP"),
+    "vrfn": ((Role("VRFN amplifier output, QTAIL side", "sg13_lv_pmos", "QTAIL", ("VRFN", "NAMP"), "VDD"),
+              Role("VRFN amplifier output mirror", "sg13_lv_nmos", "NDIODE", ("VRFN", "VSS"), "VSS")), "VRFN"),
+    "vrfp": ((Role("VRFP pull-up", "sg13_lv_pmos", "PA", ("VRFP", "VDD"), "VDD"),
+              Role("VRFP pull-down", "sg13_lv_nmos", "PC", ("VRFP", "VSS"), "VSS")), "VRFP"),
 }
-AMPLIFIER = "XMB"
+
+# VRFP amplifier: every device on its inner nets
+AMPLIFIER_NETS = ("PTAIL", "PA", "PB", "PC", "SU", "SD")
 AMPLIFIER_PORTS = ("VRFN", "ROUT", "REF", "VRFP", "VDD", "VSS")
-REFERENCE = "XRREF"
+
+# Reference resistor: the one rppd, between VDD and REF
+RESISTOR_MODEL = "rppd"
+RESISTOR_ENDS = ("VDD", "REF")
 
 # Stimuli and windows
 EVENT_AT = 1e-9
@@ -74,10 +84,18 @@ STANDBY_DEVICES = (
 @dataclass(frozen=True)
 class Corner:
     name: str
-    mos: str
-    resistor: str
+    mos: str | None
+    resistor: str | None
     vdd: float
     temperature: float
+    header: str | None = None
+
+    def models(self):
+        """The deck's lines for models and temperature: sign-off's header where it gives one."""
+        if self.header:
+            return [f".include {self.header}"]
+        return [f".lib cornerMOSlv.lib {self.mos}", f".lib cornerRES.lib {self.resistor}",
+                f".temp {self.temperature:g}"]
 
 
 def corner(name):
@@ -87,14 +105,46 @@ def corner(name):
 
 # Netlist text
 
-def subckt_text(path, name):
+def subckt_text(path, name, text=None):
     """The text of one subckt in a SPICE file, from .subckt to .ends."""
-    text = Path(path).read_text()
+    text = Path(path).read_text() if text is None else text
     match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*\n?", text,
                       re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not match:
-        raise ValueError(f"{path}: no subckt {name}")
+        raise MatchError(f"{path}: no subckt {name}")
     return match.group(0).rstrip() + "\n"
+
+
+@dataclass(frozen=True)
+class Cells:
+    """The bias and the unit gate that the decks simulate, and the schematic that their devices are matched to."""
+    bias: str
+    gate: str
+    source: str
+    probes: bool = True
+    reference: str | None = None
+
+    @property
+    def schematic(self):
+        return self.reference or schematic_cells().bias
+
+
+@cache
+def schematic_cells():
+    return Cells(subckt_text(CELL, "mcml_bias"), subckt_text(GATE, "mcml_buf_1"), "schematic")
+
+
+def netlist_cells(path, reference=None):
+    """The bias and the unit gate from one netlist, such as the one that sign-off gives a bench.
+
+    Its device names need not be the schematic's, so the decks read no device of it by name."""
+    text = connections.join_continuations(Path(path).read_text())
+    bias = subckt_text(path, "mcml_bias", text)
+    try:
+        gate = subckt_text(path, "mcml_buf_1", text)
+    except MatchError as error:
+        raise MatchError(f"{error}; the bench's cell must list mcml_buf_1 beside mcml_bias") from None
+    return Cells(bias, gate, str(path), False, reference)
 
 
 def rename(text, old, new):
@@ -103,101 +153,130 @@ def rename(text, old, new):
     text, closed = re.subn(rf"^(\.ends\s+){re.escape(old)}\b", rf"\g<1>{new}", text,
                            flags=re.IGNORECASE | re.MULTILINE)
     if opened != 1 or closed != 1:
-        raise ValueError(f"subckt {old} not found once")
+        raise MatchError(f"subckt {old} not found once")
     return text
 
 
 def instance_lines(text):
     """(index, tokens) of every element line of a subckt text."""
-    lines = text.splitlines()
-    for k, line in enumerate(lines):
-        tokens = line.split()
-        if tokens and tokens[0][0] in "xXmMrRcC":
-            yield k, tokens
+    return connections.element_lines(text)
 
 
-def move_terminal(text, device, position, net, port):
-    """Move one node of a device from net onto a port of the subckt, adding the port once."""
+def move_terminals(text, devices, positions, net, port):
+    """Move the node of each device that is on net, at one of positions, onto a port of the subckt."""
     lines = text.splitlines()
-    found = [k for k, tokens in instance_lines(text) if tokens[0].upper() == device.upper()]
-    if len(found) != 1:
-        raise ValueError(f"device {device} found {len(found)} times, expected once")
-    tokens = lines[found[0]].split()
-    if tokens[position].upper() != net.upper():
-        raise ValueError(f"device {device} has {tokens[position]} where {net} was expected")
-    tokens[position] = port
-    lines[found[0]] = " ".join(tokens)
+    for device in devices:
+        tokens = lines[device.index].split()
+        if tokens[0] != device.name:
+            raise MatchError(f"line {device.index + 1} is {tokens[0]}, not {device.name}")
+        on_net = [k for k in positions if tokens[k].upper() == net.upper()]
+        if len(on_net) != 1:
+            raise MatchError(f"device {device.name} has {len(on_net)} nodes on {net}, expected one")
+        tokens[on_net[0]] = port
+        lines[device.index] = " ".join(tokens)
     header = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt"))
     if port not in lines[header].split():
         lines[header] += f" {port}"
     return "\n".join(lines) + "\n"
 
 
-def element_params(text, name):
-    for _, tokens in instance_lines(text):
-        if tokens[0].upper() == name.upper():
-            return dict(token.split("=", 1) for token in tokens if "=" in token)
-    raise ValueError(f"element {name} not found")
+def reference_resistor(text):
+    """The body's net and the parameters of the bias's one reference resistor."""
+    found = [element for element in connections.elements(text)
+             if element.model and element.model.lower() == RESISTOR_MODEL]
+    if len(found) != 1:
+        raise MatchError(f"mcml_bias has {len(found)} {RESISTOR_MODEL} resistors, expected one")
+    element = found[0]
+    if len(element.nodes) != 3 or {node.upper() for node in element.nodes[:2]} != set(RESISTOR_ENDS):
+        raise MatchError(f"{element.name} is on {' '.join(element.nodes)}, not between {' and '.join(RESISTOR_ENDS)} "
+                         "with a body")
+    params = [token for token in text.splitlines()[element.index].split() if "=" in token]
+    return element.nodes[2], params
+
+
+def resistor_size_um(params):
+    values = connections.parameters(params)
+    return connections.spice_number(values["w"]) * 1e6, connections.spice_number(values["l"]) * 1e6
+
+
+def resistor_copy(name, vdd, end, params, body):
+    """A copy of the reference resistor from vdd to end, its body on the bias's VDD or VSS as in the cell."""
+    bodies = {"VDD": vdd, "VSS": "0"}
+    if body.upper() not in bodies:
+        raise MatchError(f"the reference resistor's body is on {body}, neither VDD nor VSS")
+    return f"{name} {vdd} {end} {bodies[body.upper()]} {RESISTOR_MODEL} {' '.join(params)}"
+
+
+# Parameters of a unit gate's MOS that grow with the count of gates lumped into it
+SCALED_PARAMETERS = ("w", "ng", "ad", "as", "pd", "ps")
 
 
 def scaled(text, old, new, count):
-    """A subckt with every MOS width and finger count multiplied by count."""
+    """A subckt with every MOS width, finger count, junction area and perimeter and every capacitor
+    multiplied by count."""
     lines = rename(text, old, new).splitlines()
     for k, tokens in instance_lines("\n".join(lines)):
-        if not any(token.startswith("w=") for token in tokens):
+        if tokens[0][0] in "cC":
+            tokens[3] = f"{connections.spice_number(tokens[3]) * count:.6g}"
+            lines[k] = " ".join(tokens)
             continue
+        if not any(token.startswith("w=") for token in tokens):
+            raise MatchError(f"{tokens[0]}: only MOS and capacitors can be scaled")
+        if any(token.lower().startswith("m=") for token in tokens):
+            raise MatchError(f"{tokens[0]}: a multiplier m cannot be scaled")
+        if not any(token.startswith("ng=") for token in tokens):
+            tokens.append("ng=1")
         for j, token in enumerate(tokens):
             key, _, value = token.partition("=")
-            if key == "w":
+            if key == "w" and value.endswith("u"):
                 tokens[j] = f"w={float(value.rstrip('u')) * count:.4f}u"
             elif key == "ng":
                 tokens[j] = f"ng={int(value) * count}"
+            elif key in SCALED_PARAMETERS:
+                tokens[j] = f"{key}={connections.spice_number(value) * count:.6g}"
         lines[k] = " ".join(tokens)
     return "\n".join(lines) + "\n"
 
 
-def bias_cell(variant=None):
-    """The mcml_bias schematic, whole, with one loop opened, or with the amplifier's reference input on a port."""
-    text = subckt_text(CELL, "mcml_bias")
+def bias_cell(cells, variant=None):
+    """The bias, whole, with one loop opened, or with the amplifier's reference input on a port."""
+    text = cells.bias
     if variant is None:
         return text, "mcml_bias"
     name = f"mcml_bias_{variant}"
     text = rename(text, "mcml_bias", name)
     if variant in BREAKS:
-        devices, net = BREAKS[variant]
-        for device, position in devices:
-            text = move_terminal(text, device, position, net, "BREAK")
+        roles, net = BREAKS[variant]
+        for role in roles:
+            group = connections.find(text, role, cells.schematic, cells.source)
+            text = move_terminals(text, group, (1, 3), net, "BREAK")
         return text, name
     if variant == "reference_step":
-        gates = [tokens[0] for _, tokens in instance_lines(text)
-                 if tokens[0].upper().startswith(AMPLIFIER) and tokens[2].upper() == "REF"]
+        gates = [mos for mos in amplifier_devices(cells) if mos.gate.upper() == "REF"]
         if not gates:
-            raise ValueError("no amplifier gate on REF")
-        for device in gates:
-            text = move_terminal(text, device, 2, "REF", "STEP")
-        return text, name
+            raise MatchError("no amplifier gate on REF")
+        return move_terminals(text, gates, (2,), "REF", "STEP"), name
     raise ValueError(f"unknown variant {variant}")
 
 
-def amplifier_copy():
-    """The VRFP amplifier's devices as a subckt of their own."""
-    text = subckt_text(CELL, "mcml_bias")
-    devices = [tokens for _, tokens in instance_lines(text) if tokens[0].upper().startswith(AMPLIFIER)]
-    others = [tokens for _, tokens in instance_lines(text) if not tokens[0].upper().startswith(AMPLIFIER)]
-    if not devices:
-        raise ValueError(f"no {AMPLIFIER} devices in mcml_bias")
-    inner = {net.upper() for tokens in devices for net in tokens[1:5]} - set(AMPLIFIER_PORTS)
-    shared = inner & {net.upper() for tokens in others for net in tokens[1:] if "=" not in net}
-    if shared:
-        raise ValueError(f"amplifier nets {', '.join(sorted(shared))} reach other devices")
-    lines = [f".subckt vrfp_amplifier {' '.join(AMPLIFIER_PORTS)}"] + [" ".join(tokens) for tokens in devices]
-    return "\n".join(lines + [".ends vrfp_amplifier"]) + "\n"
+def amplifier_devices(cells):
+    return connections.block(cells.bias, AMPLIFIER_NETS, AMPLIFIER_PORTS, cells.schematic, cells.source)
 
 
-def load_cells(count):
+def amplifier_copy(cells):
+    """The VRFP amplifier's devices as a subckt of their own.
+
+    Wiring capacitors stay out, because the copy only serves a DC sweep."""
+    lines = cells.bias.splitlines()
+    devices = [lines[mos.index].split() for mos in amplifier_devices(cells)]
+    text = [f".subckt vrfp_amplifier {' '.join(AMPLIFIER_PORTS)}"] + [" ".join(tokens) for tokens in devices]
+    return "\n".join(text + [".ends vrfp_amplifier"]) + "\n"
+
+
+def load_cells(cells, count):
     """Subckt text and name of count unit gates lumped into one."""
     name = f"mcml_buf_1_x{count}"
-    return scaled(subckt_text(GATE, "mcml_buf_1"), "mcml_buf_1", name, count), name
+    return scaled(cells.gate, "mcml_buf_1", name, count), name
 
 
 # Circuit around the bias
@@ -215,6 +294,11 @@ class Setup:
     shunt: bool = True
     transient: bool = False
     extra: str = ""
+    cells: Cells | None = None
+
+    @property
+    def netlist(self):
+        return self.cells or schematic_cells()
 
 
 def pulse_down(high, at, edge):
@@ -224,8 +308,8 @@ def pulse_down(high, at, edge):
 def body(setup):
     """Subckts, supplies, IREF source, bias, unit gate and load cells of one deck."""
     c = setup.corner
-    cell, cell_name = bias_cell(setup.variant)
-    parts = [cell, subckt_text(GATE, "mcml_buf_1")]
+    cell, cell_name = bias_cell(setup.netlist, setup.variant)
+    parts = [cell, setup.netlist.gate]
     vdd = f"pwl(0 0 {SUPPLY_RAMP:g} {c.vdd:g})" if setup.ramp else f"dc {c.vdd:g}"
     iref = setup.iref or (f"pwl(0 0 {SUPPLY_RAMP:g} {IREF_UA:g}u)" if setup.ramp else f"dc {IREF_UA:g}u")
 
@@ -265,11 +349,11 @@ def body(setup):
     # load cells, awake and waking
     awake = setup.loads - 1 - setup.waking
     if awake > 0:
-        text, name = load_cells(awake)
+        text, name = load_cells(setup.netlist, awake)
         parts.append(text)
         lines += ["", f"* {awake} more unit gates", f"XLOAD a an sleep vrfn vrfp ly lyn vddl 0 {name}"]
     if setup.waking:
-        text, name = load_cells(setup.waking)
+        text, name = load_cells(setup.netlist, setup.waking)
         parts.append(text)
         lines += ["", f"* {setup.waking} unit gates that wake together",
                   f"VSLG sleepg 0 {pulse_down(c.vdd, EVENT_AT, SLEEP_EDGE)}",
@@ -283,7 +367,7 @@ def body(setup):
     if setup.extra:
         lines += ["", setup.extra.rstrip()]
 
-    header = [f".lib cornerMOSlv.lib {c.mos}", f".lib cornerRES.lib {c.resistor}", f".temp {c.temperature:g}"]
+    header = c.models()
     if setup.shunt:
         # Tie every node to ground through 1 Tohm, because from all zeros the PSP devices around a tail and
         # its footer can leave the matrix singular. It adds about 1 pA a node, so the standby deck goes
@@ -318,8 +402,9 @@ def label(corner_name, loads):
 # Operating point
 
 DC_FIGURES = ("vrfn_v", "vrfp_v", "vdd_v", "rout_v", "ref_v", "qtail_v", "mirror_v", "iref_ua", "resistor_kohm",
-              "swing_mv", "tail_ua", "diode_ua", "replica_ua", "reference_ua", "bias_ua", "vrfn_cap_pf",
-              "vrfp_cap_pf", "vrfn_load_pf", "vrfp_load_pf")
+              "swing_mv", "tail_ua", "bias_ua")
+PROBE_FIGURES = ("diode_ua", "replica_ua", "reference_ua", "vrfn_cap_pf", "vrfp_cap_pf", "vrfn_load_pf",
+                 "vrfp_load_pf")
 
 
 def gate_capacitance(instances, devices):
@@ -328,36 +413,40 @@ def gate_capacitance(instances, devices):
     return "(" + " + ".join(terms) + ")*1e12"
 
 
-def dc_deck(corner_name, loads):
-    params = element_params(subckt_text(CELL, "mcml_bias"), REFERENCE)
+def dc_deck(corner, loads, cells=None):
+    cells = cells or schematic_cells()
+    body_net, params = reference_resistor(cells.bias)
     extra = (f"* copy of the reference resistor at the unit current\n"
-             f"XRTEST vdd rtest 0 rppd w={params['w']} l={params['l']}\n"
+             f"{resistor_copy('XRTEST', 'vdd', 'rtest', params, body_net)}\n"
              f"IRTEST rtest 0 dc {MIRROR_RATIO * IREF_UA:g}u\n")
-    cells = ["xgate", "xload"] if loads > 1 else ["xgate"]
     control = "\n* read the operating point\nop\n" + (
         fig("vrfn_v", "v(vrfn)") + fig("vrfp_v", "v(vrfp)") + fig("vdd_v", "v(vdd)")
         + fig("rout_v", "v(xbias.rout)") + fig("ref_v", "v(xbias.ref)") + fig("qtail_v", "v(xbias.qtail)")
         + fig("mirror_v", "v(xbias.mirror)") + fig("iref_ua", "i(VIREF)*1e6")
         + fig("resistor_kohm", f"(v(vdd) - v(rtest))/{MIRROR_RATIO * IREF_UA:g}e-6/1000")
         + fig("swing_mv", "(v(y) - v(yn))*1000") + fig("tail_ua", "-i(VDDC)*1e6")
-        + fig("diode_ua", "@n.xbias.xmd.nsg13_lv_nmos[ids]*1e6")
-        + fig("replica_ua", "@n.xbias.xmrt.nsg13_lv_nmos[ids]*1e6")
-        + fig("reference_ua", "@n.xbias.xmqt.nsg13_lv_nmos[ids]*1e6")
-        + fig("bias_ua", "-i(VDD)*1e6")
-        + fig("vrfn_cap_pf", gate_capacitance(["xbias"], [("xmcn", "nmos")]))
-        + fig("vrfp_cap_pf", gate_capacitance(["xbias"], [("xmcp", "pmos")]))
-        + fig("vrfn_load_pf", gate_capacitance(cells, [("xmt", "nmos")]))
-        + fig("vrfp_load_pf", gate_capacitance(cells, [("xmly", "pmos"), ("xmlyn", "pmos")])))
-    return deck(f"dc_{label(corner_name, loads)}", f"mcml_bias operating point {corner_name}, {loads} unit gates",
-                Setup(corner(corner_name), loads, extra=extra), control, DC_FIGURES)
+        + fig("bias_ua", "-i(VDD)*1e6"))
+    required = DC_FIGURES
+    if cells.probes:
+        # read devices by their schematic names
+        instances = ["xgate", "xload"] if loads > 1 else ["xgate"]
+        control += (fig("diode_ua", "@n.xbias.xmd.nsg13_lv_nmos[ids]*1e6")
+                    + fig("replica_ua", "@n.xbias.xmrt.nsg13_lv_nmos[ids]*1e6")
+                    + fig("reference_ua", "@n.xbias.xmqt.nsg13_lv_nmos[ids]*1e6")
+                    + fig("vrfn_cap_pf", gate_capacitance(["xbias"], [("xmcn", "nmos")]))
+                    + fig("vrfp_cap_pf", gate_capacitance(["xbias"], [("xmcp", "pmos")]))
+                    + fig("vrfn_load_pf", gate_capacitance(instances, [("xmt", "nmos")]))
+                    + fig("vrfp_load_pf", gate_capacitance(instances, [("xmly", "pmos"), ("xmlyn", "pmos")])))
+        required += PROBE_FIGURES
+    return deck(f"dc_{label(corner.name, loads)}", f"mcml_bias operating point {corner.name}, {loads} unit gates",
+                Setup(corner, loads, extra=extra, cells=cells), control, required)
 
 
 # Amplifier output range
 
-
-
-def range_deck(corner_name):
-    extra = amplifier_copy() + """
+def range_deck(corner, cells=None):
+    cells = cells or schematic_cells()
+    extra = amplifier_copy(cells) + """
 * copy of the VRFP amplifier, its inputs around the reference level and its output unloaded
 VD vd 0 dc 0
 BINN inn 0 v = v(xbias.ref)
@@ -365,8 +454,8 @@ BINP inp 0 v = v(xbias.ref) + v(vd)
 XAMP vrfn inp inn out vdd 0 vrfp_amplifier
 """
     control = output_range(SWEEP_V, SWEEP_STEP, inset=SWEEP_STEP)
-    return deck(f"range_{corner_name}", f"mcml_bias VRFP amplifier open loop {corner_name}",
-                Setup(corner(corner_name), 1, extra=extra), control, RANGE_FIGURES)
+    return deck(f"range_{corner.name}", f"mcml_bias VRFP amplifier open loop {corner.name}",
+                Setup(corner, 1, extra=extra, cells=cells), control, RANGE_FIGURES)
 
 
 # Loop gain
@@ -374,7 +463,7 @@ XAMP vrfn inp inn out vdd 0 vrfp_amplifier
 LOOP_FIGURES = ("unity_mhz", "phase_deg", "low_db", "low_phase_deg")
 
 
-def loop_deck(loop, corner_name, loads):
+def loop_deck(loop, corner, loads, cells=None):
     # Cut the loop where the amplifier drives its net and combine a voltage and a current injection
     # there (Middlebrook's double injection), because a voltage injection alone is wrong at a
     # current-source output. Both sources carry 0 V and 0 A, so the operating point is the closed loop's.
@@ -403,9 +492,9 @@ meas ac low_db find loop_db at=1e3
 meas ac low_phase find loop_phase at=1e3
 """ + (fig("unity_mhz", "unity/1e6") + fig("phase_deg", "phase") + fig("low_db", "low_db")
        + fig("low_phase_deg", "low_phase"))
-    return deck(f"loop_{loop}_{label(corner_name, loads)}",
-                f"mcml_bias {loop.upper()} loop gain {corner_name}, {loads} unit gates",
-                Setup(corner(corner_name), loads, variant=loop, extra=extra), control, LOOP_FIGURES)
+    return deck(f"loop_{loop}_{label(corner.name, loads)}",
+                f"mcml_bias {loop.upper()} loop gain {corner.name}, {loads} unit gates",
+                Setup(corner, loads, variant=loop, extra=extra, cells=cells), control, LOOP_FIGURES)
 
 
 # Small step at each loop's reference
@@ -413,20 +502,19 @@ meas ac low_phase find loop_phase at=1e3
 STEP_FIGURES = ("overshoot_pct", "settle_ns", "change_mv")
 
 
-def step_deck(loop, corner_name, loads):
-    c = corner(corner_name)
+def step_deck(loop, corner, loads):
     at, end = EVENT_AT, EVENT_AT + 100e-12
     if loop == "vrfn":
         # step IREF by 1 %; VRFN follows the diode current
         high = IREF_UA * (1 + IREF_STEP)
-        setup = Setup(c, loads, iref=f"pwl(0 {IREF_UA:g}u {at:g} {IREF_UA:g}u {end:g} {high:g}u)", transient=True)
+        setup = Setup(corner, loads, iref=f"pwl(0 {IREF_UA:g}u {at:g} {IREF_UA:g}u {end:g} {high:g}u)", transient=True)
         node = "v(vrfn)"
     else:
         # step the amplifier's reference input; the replica output follows it
         extra = (f"* reference input stepped by {REFERENCE_STEP_V * 1000:g} mV\n"
                  f"VSTEP lift 0 pwl(0 0 {at:g} 0 {end:g} {REFERENCE_STEP_V:g})\n"
                  "BSTEP step 0 v = v(xbias.ref) + v(lift)\n")
-        setup = Setup(c, loads, variant="reference_step", transient=True, extra=extra)
+        setup = Setup(corner, loads, variant="reference_step", transient=True, extra=extra)
         node = "v(xbias.rout)"
     control = f"""
 * step the reference and follow the loop
@@ -439,8 +527,8 @@ let error = abs(moved - 1)
 meas tran settled when error={SETTLE_BAND:g} cross=last
 """ + (fig("overshoot_pct", "(peak - 1)*100") + fig("settle_ns", f"(settled - {at:g})*1e9")
        + fig("change_mv", "(final - initial)*1000"))
-    return deck(f"step_{loop}_{label(corner_name, loads)}",
-                f"mcml_bias {loop.upper()} loop step {corner_name}, {loads} unit gates", setup, control,
+    return deck(f"step_{loop}_{label(corner.name, loads)}",
+                f"mcml_bias {loop.upper()} loop step {corner.name}, {loads} unit gates", setup, control,
                 STEP_FIGURES)
 
 
@@ -451,19 +539,20 @@ START_FIGURES = ("swing_settle_ns", "tail_settle_ns", "swing_final_mv", "tail_fi
                  "vrfp_final_v")
 
 
-def start_setup(case, c, loads):
+def start_setup(case, corner, loads, cells=None):
     """The circuit of one start and the time from which it is timed."""
     if case == "zero":
-        return Setup(c, loads, ramp=True, transient=True), 0.0
+        return Setup(corner, loads, ramp=True, transient=True, cells=cells), 0.0
     if case == "vrfp_high":
-        return Setup(c, loads, hold_vrfp=True, transient=True), EVENT_AT
+        return Setup(corner, loads, hold_vrfp=True, transient=True, cells=cells), EVENT_AT
     if case == "wake":
-        return Setup(c, loads, sleep=pulse_down(c.vdd, EVENT_AT, SLEEP_EDGE), transient=True), EVENT_AT
+        sleep = pulse_down(corner.vdd, EVENT_AT, SLEEP_EDGE)
+        return Setup(corner, loads, sleep=sleep, transient=True, cells=cells), EVENT_AT
     raise ValueError(f"unknown start {case}")
 
 
-def start_deck(case, corner_name, loads):
-    setup, begin = start_setup(case, corner(corner_name), loads)
+def start_deck(case, corner, loads, cells=None):
+    setup, begin = start_setup(case, corner, loads, cells)
     window = f"from={START_END - FINAL_WINDOW:g} to={START_END:g}"
     control = f"""
 * start
@@ -484,8 +573,8 @@ meas tran tail_settled when tail_error={SETTLE_BAND:g} cross=last
        + fig("tail_settle_ns", f"(tail_settled - {begin:g})*1e9")
        + fig("swing_final_mv", "swing_final*1000") + fig("tail_final_ua", "tail_final*1e6")
        + fig("vrfn_final_v", "vrfn_final") + fig("vrfp_final_v", "vrfp_final"))
-    return deck(f"start_{case}_{label(corner_name, loads)}",
-                f"mcml_bias start, {case.replace('_', ' ')}, {corner_name}, {loads} unit gates", setup, control,
+    return deck(f"start_{case}_{label(corner.name, loads)}",
+                f"mcml_bias start, {case.replace('_', ' ')}, {corner.name}, {loads} unit gates", setup, control,
                 START_FIGURES)
 
 
@@ -494,7 +583,7 @@ meas tran tail_settled when tail_error={SETTLE_BAND:g} cross=last
 WAKE_FIGURES = ("swing_before_mv", "swing_least_mv", "swing_end_mv", "vrfn_before_v", "vrfn_least_v")
 
 
-def wake_deck(corner_name):
+def wake_deck(corner, cells=None):
     window = f"from={EVENT_AT:g} to={WAKE_END:g}"
     control = f"""
 * wake the group
@@ -508,41 +597,55 @@ meas tran vrfn_least min v(vrfn) {window}
 """ + (fig("swing_before_mv", "swing_before*1000") + fig("swing_least_mv", "swing_least*1000")
        + fig("swing_end_mv", "swing_end*1000") + fig("vrfn_before_v", "vrfn_before")
        + fig("vrfn_least_v", "vrfn_least"))
-    return deck(f"wake_group_{corner_name}",
-                f"mcml_bias wake-up of {WAKING} of {GROUP} unit gates {corner_name}",
-                Setup(corner(corner_name), GROUP, waking=WAKING, transient=True), control, WAKE_FIGURES)
+    return deck(f"wake_group_{corner.name}",
+                f"mcml_bias wake-up of {WAKING} of {GROUP} unit gates {corner.name}",
+                Setup(corner, GROUP, waking=WAKING, transient=True, cells=cells), control, WAKE_FIGURES)
 
 
 # Standby
 
-def standby_figures():
-    return ["standby_na", "iref_na"] + [f"off_{device}_na" for _, device, _ in STANDBY_DEVICES]
+def standby_figures(probes=True):
+    return ["standby_na", "iref_na"] + ([f"off_{device}_na" for _, device, _ in STANDBY_DEVICES] if probes else [])
 
 
-def standby_deck():
-    c = corner("tt")
+def standby_deck(corner, cells=None):
+    cells = cells or schematic_cells()
     control = "\n* read the bias asleep\nop\n" + fig("standby_na", "-i(VDD)*1e9") + fig("iref_na", "i(VIREF)*1e9")
-    for _, device, kind in STANDBY_DEVICES:
-        control += fig(f"off_{device}_na", f"abs(@n.xbias.{device}.nsg13_lv_{kind}[ids])*1e9")
-    return deck("standby_tt", "mcml_bias asleep tt", Setup(c, 1, sleep=f"dc {c.vdd:g}", shunt=False), control,
-                standby_figures())
+    if cells.probes:
+        # read the off current of each device by its schematic name
+        for _, device, kind in STANDBY_DEVICES:
+            control += fig(f"off_{device}_na", f"abs(@n.xbias.{device}.nsg13_lv_{kind}[ids])*1e9")
+    return deck(f"standby_{corner.name}", f"mcml_bias asleep {corner.name}",
+                Setup(corner, 1, sleep=f"dc {corner.vdd:g}", shunt=False, cells=cells), control,
+                standby_figures(cells.probes))
 
 
 def decks():
+    """Every deck of the schematic study."""
     out = []
     for corner_name in RANGE_CORNERS:
-        out.append(range_deck(corner_name))
+        out.append(range_deck(corner(corner_name)))
         for loads in LOADS:
-            out.append(dc_deck(corner_name, loads))
+            out.append(dc_deck(corner(corner_name), loads))
     for corner_name in SPEC_CORNERS:
         for loads in LOADS:
-            for loop in BREAKS:
-                out.append(loop_deck(loop, corner_name, loads))
-            for case in STARTS:
-                out.append(start_deck(case, corner_name, loads))
-        out.append(wake_deck(corner_name))
+            out += load_decks(corner(corner_name), loads)
+        out.append(wake_deck(corner(corner_name)))
     for loads in CHECK_LOADS:
         for loop in BREAKS:
-            out.append(step_deck(loop, CHECK_CORNER, loads))
-    out.append(standby_deck())
+            out.append(step_deck(loop, corner(CHECK_CORNER), loads))
+    out.append(standby_deck(corner("tt")))
     return out
+
+
+def load_decks(corner, loads, cells=None):
+    """The loop and start decks of one count of unit gates."""
+    return ([loop_deck(loop, corner, loads, cells) for loop in BREAKS]
+            + [start_deck(case, corner, loads, cells) for case in STARTS])
+
+
+def plain_decks(corner, cells=None):
+    """The decks of the rows that hold for any count of unit gates: the operating point at each count, the
+    amplifier's range, the group wake-up and standby."""
+    return ([dc_deck(corner, loads, cells) for loads in LOADS]
+            + [range_deck(corner, cells), wake_deck(corner, cells), standby_deck(corner, cells)])

@@ -162,45 +162,75 @@ def resistor_hand_kohm(resistor_corner, width_um, length_um, temperature_c):
     return (body + heads) * (1 + TC1 * rise + TC2 * rise ** 2) / 1000
 
 
+# Worst of several decks
+
+def get(results, name):
+    if name not in results:
+        raise NgspiceError(f"deck {name} has no results")
+    return results[name]
+
+
+def largest_swing_error(results, corner, loads):
+    """The swing error of largest size over the counts of unit gates, signed, and its deck."""
+    errors = {f"dc_{corner}_{count}": swing_error_pct(get(results, f"dc_{corner}_{count}"), f"dc_{corner}_{count}")
+              for count in loads}
+    name, _ = worst({name: abs(error) for name, error in errors.items()}, "max")
+    return errors[name], name
+
+
+def least_vrfp_margin(results, corner, loads):
+    """The least VRFP margin over the counts of unit gates, and its deck."""
+    margins = {f"dc_{corner}_{count}": vrfp_margin_mv(get(results, f"dc_{corner}_{count}"),
+                                                      get(results, f"range_{corner}"), f"range_{corner}")
+               for count in loads}
+    name, margin = worst(margins, "min")
+    return margin, name
+
+
+def least_phase_margin(results, corner, count, loops):
+    """The lesser phase margin of the loops, and its deck."""
+    margins = {f"loop_{loop}_{corner}_{count}": phase_margin_deg(get(results, f"loop_{loop}_{corner}_{count}"),
+                                                                 f"loop_{loop}_{corner}_{count}")
+               for loop in loops}
+    name, margin = worst(margins, "min")
+    return margin, name
+
+
+def slowest_start(results, corner, count, starts):
+    """The longest settling of the starts, and its deck."""
+    dc = get(results, f"dc_{corner}_{count}")
+    times = {f"start_{case}_{corner}_{count}": settle_ns(get(results, f"start_{case}_{corner}_{count}"), dc,
+                                                         f"start_{case}_{corner}_{count}")
+             for case in starts}
+    name, time = worst(times, "max")
+    return time, name
+
+
 # The whole table
 
 def evaluate(results, spec_corners, range_corners, loads, starts, loops):
     """Rows of the specification from the deck figures, one per corner and load."""
     rows = []
-
-    def get(name):
-        if name not in results:
-            raise NgspiceError(f"deck {name} has no results")
-        return results[name]
-
     for corner in spec_corners:
         for count in loads:
-            dc = get(f"dc_{corner}_{count}")
-            rows.append(judge("swing_error_pct", corner, count, swing_error_pct(dc, f"dc_{corner}_{count}"),
-                              f"dc_{corner}_{count}"))
+            value, source = largest_swing_error(results, corner, (count,))
+            rows.append(judge("swing_error_pct", corner, count, value, source))
     for corner in range_corners:
         for count in loads:
-            name = f"dc_{corner}_{count}"
-            rows.append(judge("vrfp_margin_mv", corner, count,
-                              vrfp_margin_mv(get(name), get(f"range_{corner}"), f"range_{corner}"),
-                              f"{name}, range_{corner}"))
+            value, _ = least_vrfp_margin(results, corner, (count,))
+            rows.append(judge("vrfp_margin_mv", corner, count, value, f"dc_{corner}_{count}, range_{corner}"))
     for corner in spec_corners:
         for count in loads:
-            margins = {loop: phase_margin_deg(get(f"loop_{loop}_{corner}_{count}"), f"loop_{loop}_{corner}_{count}")
-                       for loop in loops}
-            loop, margin = worst(margins, "min")
-            rows.append(judge("phase_margin_deg", corner, count, margin, f"loop_{loop}_{corner}_{count}"))
+            value, source = least_phase_margin(results, corner, count, loops)
+            rows.append(judge("phase_margin_deg", corner, count, value, source))
     for corner in spec_corners:
         for count in loads:
-            dc = get(f"dc_{corner}_{count}")
-            times = {case: settle_ns(get(f"start_{case}_{corner}_{count}"), dc, f"start_{case}_{corner}_{count}")
-                     for case in starts}
-            case, time = worst(times, "max")
-            rows.append(judge("settle_ns", corner, count, time, f"start_{case}_{corner}_{count}"))
+            value, source = slowest_start(results, corner, count, starts)
+            rows.append(judge("settle_ns", corner, count, value, source))
     for corner in spec_corners:
-        rows.append(judge("wake_swing_mv", corner, None, wake_swing_mv(get(f"wake_group_{corner}"),
+        rows.append(judge("wake_swing_mv", corner, None, wake_swing_mv(get(results, f"wake_group_{corner}"),
                                                                        f"wake_group_{corner}"),
                           f"wake_group_{corner}"))
-    rows.append(judge("standby_ratio", "tt", None, standby_ratio(get("dc_tt_1"), get("standby_tt")),
-                      "dc_tt_1, standby_tt"))
+    rows.append(judge("standby_ratio", "tt", None,
+                      standby_ratio(get(results, "dc_tt_1"), get(results, "standby_tt")), "dc_tt_1, standby_tt"))
     return rows

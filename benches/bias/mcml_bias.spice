@@ -18,7 +18,8 @@ XMDF DFOOT SLEEP_N VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 XMZ MIRROR SLEEP_N QTAIL VSS sg13_lv_nmos w=0.3u l=1.5u ng=1
 
 * start-up follower, off once MIRROR is down at the tail-node level
-XMST VDD MIRROR VRFN VSS sg13_lv_nmos w=3.84u l=0.13u ng=4
+* Its drain is SLEEP_N, which is VDD while awake, so that no NMOS strip crosses the row to the VDD rail.
+XMST SLEEP_N MIRROR VRFN VSS sg13_lv_nmos w=3.84u l=0.13u ng=4
 
 * VRFN amplifier bias
 * XMVS adds current while MIRROR is high, which speeds the amplifier through a start.
@@ -33,15 +34,17 @@ XMA2 VRFN QTAIL NAMP VDD sg13_lv_pmos w=5.76u l=0.2u ng=8
 XMA3 NDIODE NDIODE VSS VSS sg13_lv_nmos w=0.64u l=1.3u ng=1
 XMA4 VRFN NDIODE VSS VSS sg13_lv_nmos w=0.64u l=1.3u ng=1
 
-* replica half gate
+* replica half gate, its pair device held on by SLEEP_N
 XMRL ROUT VRFP VDD VDD sg13_lv_pmos w=1.44u l=0.3u ng=2
-XMRA ROUT VDD RTAIL VSS sg13_lv_nmos w=3.84u l=0.13u ng=4
+XMRA ROUT SLEEP_N RTAIL VSS sg13_lv_nmos w=3.84u l=0.13u ng=4
 XMRT RTAIL VRFN RFOOT VSS sg13_lv_nmos w=1.92u l=1.3u ng=2
 XMRF RFOOT SLEEP_N VSS VSS sg13_lv_nmos w=1.92u l=0.13u ng=2
 
-* reference: rppd over a copy of the replica's pair, tail and footer
-XRREF VDD REF VSS rppd w=0.5u l=22.7u
-XMQA REF VDD QTAIL VSS sg13_lv_nmos w=3.84u l=0.13u ng=4
+* reference: rppd in the well, over a copy of the replica's pair, tail and footer
+* Gates that sit at a rail while awake take SLEEP_N, or RFOOT a few tens of mV above VSS, which avoids
+* Metal1 across the row.
+XRREF VDD REF VDD rppd w=0.5u l=22.7u
+XMQA REF SLEEP_N QTAIL VSS sg13_lv_nmos w=3.84u l=0.13u ng=4
 XMQT QTAIL VRFN QFOOT VSS sg13_lv_nmos w=1.92u l=1.3u ng=2
 XMQF QFOOT SLEEP_N VSS VSS sg13_lv_nmos w=1.92u l=0.13u ng=2
 
@@ -49,7 +52,7 @@ XMQF QFOOT SLEEP_N VSS VSS sg13_lv_nmos w=1.92u l=0.13u ng=2
 * The replica's load sits near saturation and turns 1 mV on VRFP into about 7 mV on ROUT. About 25 kohm
 * (54 kohm at ss) between ROUT and REF takes that gain down to about 2, which leaves room for the
 * amplifier's own gain.
-XMRS ROUT VSS REF VDD sg13_lv_pmos w=0.72u l=0.8u ng=1
+XMRS ROUT RFOOT REF VDD sg13_lv_pmos w=0.72u l=0.8u ng=1
 
 * VRFP amplifier input pair
 XMBT PTAIL VRFN VSS VSS sg13_lv_nmos w=0.96u l=1.3u ng=1

@@ -165,8 +165,8 @@ def hand_table(results):
                          f"{step['settle_ns'] / estimate:.2f}"])
 
     # swing against I times R
-    params = decks.element_params(decks.subckt_text(decks.CELL, "mcml_bias"), decks.REFERENCE)
-    width, length = float(params["w"].rstrip("u")), float(params["l"].rstrip("u"))
+    _, params = decks.reference_resistor(decks.schematic_cells().bias)
+    width, length = decks.resistor_size_um(params)
     for corner_name in decks.SPEC_CORNERS:
         corner = decks.corner(corner_name)
         dc = results[f"dc_{corner_name}_1"]

@@ -1,0 +1,6 @@
+// probe_comb ports
+
+module probe_comb (A, B, Y);
+  input A, B;
+  output Y;
+endmodule

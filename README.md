@@ -4,7 +4,7 @@ fabcml generates MOS current-mode logic (MCML) standard cells for the IHP SG13G2
 
 An MCML gate steers a constant tail current into one of two PMOS loads through a network of NMOS differential pairs, so its supply current hardly moves when it switches. Every input and output is a differential pair (A and A_N, Y and Y_N). Every cell also has a SLEEP input that cuts its tail current, and two bias pins, VRFN and VRFP, that the replica bias cell mcml_bias drives.
 
-You describe a cell by its transistor netlist in cells/. fabcml places the transistors with a CP-SAT model, routes them on the Metal1 and Metal2 grid, and draws the layout with klayout.db. An independent checker then rebuilds every width, spacing and enclosure from the kit's rule table and fails the build on any violation. The LEF, Verilog and Liberty views are written from the checked layout.
+You describe a cell by its transistor netlist in cells/. fabcml places the transistors with a CP-SAT model, routes them on the Metal1 and Metal2 grid (and Metal3 where a cell's hints ask for it), and draws the layout with klayout.db. It draws MOS transistors and the kit's rppd resistor. An independent checker then rebuilds every width, spacing and enclosure from the kit's rule table and fails the build on any violation. The LEF, Verilog and Liberty views are written from the checked layout.
 
 ## Requirements
 
@@ -39,7 +39,7 @@ make test
 | signoff | runs `signoff run` on each group, one target per group (signoff-central) |
 | test | all, then pytest, then pinaccess, then signoff |
 | sizing | reruns the sizing study's benches and writes doc/sizing_tables.rst (not part of test) |
-| bias | runs mcml_bias's benches on its schematic (benches/bias/) and writes build/bias/results.rst (not part of test) |
+| bias | runs mcml_bias's benches on its schematic (benches/bias/) with their second figures and writes build/bias/results.rst (not part of test; sign-off runs the same rows through its own bench) |
 | bench-route | times the router of each cell on one core (not part of test) |
 | clean | removes build/ |
 
@@ -80,5 +80,7 @@ The plan also names z3-solver, numpy, scipy, liberty-parser and jinja2. PyPI ser
 | Cell | Function | Width (um) | Height (um) | Area (um²) |
 | --- | --- | --- | --- | --- |
 | mcml_buf_1 | Y = A, Y_N = !A | 11.04 | 3.78 | 41.73 |
+
+mcml_bias, the replica bias, is designed and benched on its schematic (benches/bias/, doc/bias_design.rst) but not drawn yet.
 
 For comparison, the kit's sg13g2_buf_1 is 1.92 um wide (7.26 um²), so mcml_buf_1 takes 5.75 times its area. The MCML cell holds eight transistors, two of them long loads and one a 1.3 um tail, and its own sleep inverter and footer. Its input pair is 3.84 um wide in four fingers, the width that the sizing study (doc/sizing.rst) needs for a gain of 1.5. The figures come from `make` (build/lef/mcml_buf_1.lef).
