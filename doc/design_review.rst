@@ -339,9 +339,9 @@ O3    serious   Three groups whose only joint answer needs a lifted group       
 O4    minor     The order in which lifted groups are routed again is not        Covered. They are routed again in the order in which they were
                 stated                                                          routed, right after the group that lifted them; no set or hash
                                                                                 decides an order
-O5    minor     A model that ends without a proof is answered by lifting,       Open. Lifting frees elements only where routed metal stood
-                which does not make it smaller; a converged negotiation gets
-                no repair
+O5    minor     A model that ends without a proof is answered by lifting,       Open for the missing proof: lifting frees elements only where
+                which does not make it smaller; a converged negotiation gets    routed metal stood. Fixed for the converged negotiation: every
+                no repair                                                       group that finds no route is repaired
 O6    minor     A comb on rows 1.15, 1.48, 2.45 or 2.70 puts its pad off the    Fixed with O1
                 strip or too near a gate pad
 O7    minor     A comb over one strip leaves a Metal2 pad under its least area  Covered. A comb needs two strips of its net; the checker's

@@ -112,14 +112,15 @@ after the cell's rounds (route_rounds, 30 unless a hint says otherwise), the
 build goes on instead of failing. Before each solve, a group whose seed meets
 metal that earlier groups have routed is seeded again around it, with the
 elements that later seeds hold made dearer. A group that finds no route
-beside the later seeds is solved in its corridor without regard to them. A
-group that still finds no route, or whose model ends without a proof, lifts
+beside the later seeds, after a negotiation that converged or not, is solved
+in its corridor without regard to them. A group that still finds no route,
+or whose model ends without a proof, lifts
 the routed groups that its seed on the bare grid meets, is routed, and the
 lifted groups are routed again after it, in the order in which they were
 routed, at most 20 times in a cell. Where that seed meets no routed group,
 the group is solved in a corridor of three steps around it. Every
-kept solve ends OPTIMAL. When the negotiation ends with nothing contested,
-none of this happens.
+kept solve ends OPTIMAL. When every group routes at its first try, none of
+this happens, so mcml_buf_1 is routed as before.
 
 R5. Every signal pin (every port but VDD, VSS, VRFN and VRFP) gets an access
 pad: a Metal1 square of 0.29 um centred on a Metal2 track of the kit's tech

@@ -564,13 +564,13 @@ def _negotiate(cell, grid, terminals, obstacles, groups, pins, rounds, log=None)
         if log:
             log(f"route {cell}: negotiation round {round_}: {len(contested)} contested elements")
         if not contested:
-            return seeds, blocked, contested
+            return seeds, blocked
         for position in contested:
             history[position] = history.get(position, 0) + HISTORY_COST
     if log:
         log(f"route {cell}: the seeds still contest {len(contested)} elements after {rounds} rounds; "
             "the groups that meet routed metal are seeded again in turn")
-    return seeds, blocked, contested
+    return seeds, blocked
 
 
 def _solve(cell, grid, terminals, obstacles, group, mirror_nets, mirrored, det_limit, seed, pins=(), window=None):
@@ -728,11 +728,10 @@ def _meets(grid, elements, drawn):
     return False
 
 
-def _solve_in_corridor(cell, grid, terminals, obstacles, group, group_seed, later, contested, mirror_nets,
-                       mirrored, det_limit, seed, pins, log, steps=None):
-    """Solve a group in the corridor of its seed without the later seeds' elements, and after a
-    negotiation that did not converge, with them."""
-    attempts = [(CORRIDOR, True)] + ([(CORRIDOR, False)] if contested else [])
+def _solve_in_corridor(cell, grid, terminals, obstacles, group, group_seed, later, mirror_nets, mirrored,
+                       det_limit, seed, pins, log, steps=None):
+    """Solve a group in the corridor of its seed without the later seeds' elements, and then with them."""
+    attempts = [(CORRIDOR, True), (CORRIDOR, False)]
     if steps is not None:
         attempts = [(steps, False)]
     for number, (steps, spare) in enumerate(attempts):
@@ -807,7 +806,7 @@ def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5
 
     # Seed every group without clashes, then solve each group exactly in a corridor around its
     # seed that leaves out every element that the seeds still to come take or exclude
-    seeds, blocked, contested = _negotiate(drawing.cell, grid, terminals, obstacles, groups, pins, rounds, log)
+    seeds, blocked = _negotiate(drawing.cell, grid, terminals, obstacles, groups, pins, rounds, log)
     fixed_obstacles = obstacles
     routed = {}
     pending = list(groups)
@@ -820,61 +819,57 @@ def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5
                  for position, element in enumerate(grid.elements)]
 
         # Seed a group again where routed metal now blocks its seed, avoiding what later seeds hold
-        # where it can. Only a negotiation that ended with contested elements gets here.
+        # where it can. A negotiation that ended with nothing contested leaves no such seed.
         stuck = False
-        if contested:
-            allowed = _allowed(grid, obstacles, sorted(group), pins)[0]
-            usable = {position for net, position in allowed}
-            if not seeds[group][1] <= usable:
-                try:
-                    seeds[group] = _group_seed(drawing.cell, grid, terminals, allowed, group, pins, costs)
-                    if log:
-                        log(f"route {drawing.cell}: {'/'.join(group)}: seeded again around routed metal")
-                except RoutingError:
-                    stuck = True
-            if not stuck:
-                try:
-                    solved = _solve_in_corridor(drawing.cell, grid, terminals, obstacles, group, seeds[group],
-                                                later - seeds[group][1], contested, mirror_nets, mirrored,
-                                                det_limit, seed, pins, log)
-                except RoutingError as error:
-                    if error.status not in ("INFEASIBLE", "UNKNOWN", "FEASIBLE"):
-                        raise
-                    stuck = True
-
-            # Rip up the routed groups that the group's seed on the bare grid meets, and route them again next
-            if stuck:
-                if ripups == RIP_UPS:
-                    raise RoutingError(f"{drawing.cell}: group {'/'.join(group)}: no route after {RIP_UPS} rip-ups",
-                                       "INFEASIBLE")
-                ripups += 1
-                bare = _allowed(grid, fixed_obstacles, sorted(group), pins)[0]
-                seeds[group] = _group_seed(drawing.cell, grid, terminals, bare, group, pins, costs)
-                ripped = [other for other, (drawn, _, _) in routed.items() if _meets(grid, seeds[group][1], drawn)]
-
-                # With nothing routed in its way, a group gets a wider corridor around its bare seed instead
-                if not ripped:
-                    if log:
-                        log(f"route {drawing.cell}: {'/'.join(group)}: no routed group in its way, solved again in "
-                            f"a corridor of {REPAIR_CORRIDOR} steps")
-                    drawn, pads, solve = _solve_in_corridor(drawing.cell, grid, terminals, obstacles, group,
-                                                            seeds[group], set(), False, mirror_nets, mirrored,
-                                                            det_limit, seed, pins, log, steps=REPAIR_CORRIDOR)
-                    if log:
-                        log(f"route {drawing.cell}: {'/'.join(solve.group)}: {solve.status}, {solve.wall_s:.2f} s "
-                            f"wall, {solve.det_time:.2f} deterministic, {solve.wire_nm} nm, {solve.vias} vias")
-                    routed[group] = ([replace(box, net=_base(box.net)) for box in drawn], pads, solve)
-                    continue
-                for other in ripped:
-                    del routed[other]
+        allowed = _allowed(grid, obstacles, sorted(group), pins)[0]
+        usable = {position for net, position in allowed}
+        if not seeds[group][1] <= usable:
+            try:
+                seeds[group] = _group_seed(drawing.cell, grid, terminals, allowed, group, pins, costs)
                 if log:
-                    log(f"route {drawing.cell}: {'/'.join(group)}: no route beside routed metal; rip-up {ripups} "
-                        f"of {RIP_UPS} lifts {', '.join('/'.join(other) for other in ripped)}")
-                pending = [group] + ripped + pending
+                    log(f"route {drawing.cell}: {'/'.join(group)}: seeded again around routed metal")
+            except RoutingError:
+                stuck = True
+        if not stuck:
+            try:
+                solved = _solve_in_corridor(drawing.cell, grid, terminals, obstacles, group, seeds[group],
+                                            later - seeds[group][1], mirror_nets, mirrored, det_limit, seed,
+                                            pins, log)
+            except RoutingError as error:
+                if error.status not in ("INFEASIBLE", "UNKNOWN", "FEASIBLE"):
+                    raise
+                stuck = True
+
+        # Rip up the routed groups that the group's seed on the bare grid meets, and route them again next
+        if stuck:
+            if ripups == RIP_UPS:
+                raise RoutingError(f"{drawing.cell}: group {'/'.join(group)}: no route after {RIP_UPS} rip-ups",
+                                   "INFEASIBLE")
+            ripups += 1
+            bare = _allowed(grid, fixed_obstacles, sorted(group), pins)[0]
+            seeds[group] = _group_seed(drawing.cell, grid, terminals, bare, group, pins, costs)
+            ripped = [other for other, (drawn, _, _) in routed.items() if _meets(grid, seeds[group][1], drawn)]
+
+            # With nothing routed in its way, a group gets a wider corridor around its bare seed instead
+            if not ripped:
+                if log:
+                    log(f"route {drawing.cell}: {'/'.join(group)}: no routed group in its way, solved again in "
+                        f"a corridor of {REPAIR_CORRIDOR} steps")
+                drawn, pads, solve = _solve_in_corridor(drawing.cell, grid, terminals, obstacles, group,
+                                                        seeds[group], set(), mirror_nets, mirrored, det_limit,
+                                                        seed, pins, log, steps=REPAIR_CORRIDOR)
+                if log:
+                    log(f"route {drawing.cell}: {'/'.join(solve.group)}: {solve.status}, {solve.wall_s:.2f} s "
+                        f"wall, {solve.det_time:.2f} deterministic, {solve.wire_nm} nm, {solve.vias} vias")
+                routed[group] = ([replace(box, net=_base(box.net)) for box in drawn], pads, solve)
                 continue
-        else:
-            solved = _solve_in_corridor(drawing.cell, grid, terminals, obstacles, group, seeds[group], later,
-                                        contested, mirror_nets, mirrored, det_limit, seed, pins, log)
+            for other in ripped:
+                del routed[other]
+            if log:
+                log(f"route {drawing.cell}: {'/'.join(group)}: no route beside routed metal; rip-up {ripups} "
+                    f"of {RIP_UPS} lifts {', '.join('/'.join(other) for other in ripped)}")
+            pending = [group] + ripped + pending
+            continue
         drawn, pads, solve = solved
         if log:
             log(f"route {drawing.cell}: {'/'.join(solve.group)}: {solve.status}, {solve.wall_s:.2f} s wall, "

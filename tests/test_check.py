@@ -546,72 +546,55 @@ def test_metal1_rules():
     at_and_past("M1.d", lambda h: _boxes(("metal1", 0, 0, side, h)), height, height - STEP)
 
 
-def test_via1_rules():
-    print("Via1 rules")
-    size = rule("V1_a")
-    at_and_past("V1.a", lambda a: via_stack(size=a), size, size + STEP)
-    expect_rule("V1.a at 0.185 um", via_stack(size=size - STEP), "V1.a")
+# Each via level: its name, cut and metal layers, the stack that draws it, and its rule keys
+VIA_LEVELS = [
+    ("V1", "via1", "metal1", "metal2", lambda **k: via_stack(**k), ("V1_a", "V1_b", "V1_c", "V1_c1")),
+    ("V2", "via2", "metal2", "metal3", lambda **k: via2_stack(**k), ("Vn_a", "Vn_b", "Vn_c", "Vn_c1")),
+]
+
+
+@pytest.mark.parametrize("name, cut, lower, upper, stack, keys", VIA_LEVELS, ids=["Via1", "Via2"])
+def test_via_rules(name, cut, lower, upper, stack, keys):
+    print(f"{name} rules")
+    size_key, space_key, side_key, end_key = keys
+    size = rule(size_key)
+    at_and_past(f"{name}.a", lambda a: stack(size=a), size, size + STEP)
+    expect_rule(f"{name}.a at {size - STEP:.3f} um", stack(size=size - STEP), f"{name}.a")
 
     def pair(s):
-        drawing = _boxes(("via1", 0, 0, size, size), ("via1", size + s, 0, 2 * size + s, size))
-        drawing.box("metal1", -0.06, -0.2, 2 * size + s + 0.06, size + 0.2)
-        drawing.box("metal2", -0.06, -0.2, 2 * size + s + 0.06, size + 0.2)
+        drawing = _boxes((cut, 0, 0, size, size), (cut, size + s, 0, 2 * size + s, size))
+        drawing.box(lower, -0.06, -0.2, 2 * size + s + 0.06, size + 0.2)
+        drawing.box(upper, -0.06, -0.2, 2 * size + s + 0.06, size + 0.2)
         return drawing
-    at_and_past("V1.b", pair, rule("V1_b"), rule("V1_b") - STEP)
-    at_and_past("V1.c", lambda e: via_stack(metal1_side=e), rule("V1_c"), rule("V1_c") - STEP)
-    at_and_past("V1.c1", lambda e: via_stack(metal1_side=rule("V1_c"), metal1_top=e),
-                rule("V1_c1"), rule("V1_c1") - STEP)
-    expect_rule("V1.c1 via off Metal1", via_stack(metal1_side=-STEP), "V1.c1")
+    at_and_past(f"{name}.b", pair, rule(space_key), rule(space_key) - STEP)
+    at_and_past(f"{name}.c", lambda e: stack(**{f"{lower}_side": e}), rule(side_key), rule(side_key) - STEP)
+    at_and_past(f"{name}.c1", lambda e: stack(**{f"{lower}_side": rule(side_key), f"{lower}_top": e}),
+                rule(end_key), rule(end_key) - STEP)
+    expect_rule(f"{name}.c1 via off {lower.capitalize()}", stack(**{f"{lower}_side": -STEP}), f"{name}.c1")
 
 
-def test_metal2_rules():
-    print("Metal2 rules")
-    at_and_past("M2.a", lambda w: _boxes(("metal2", 0, 0, w, 1.0)), rule("Mn_a"), rule("Mn_a") - STEP)
-    at_and_past("M2.b", lambda s: _boxes(("metal2", 0, 0, 0.2, 1.0), ("metal2", 0.2 + s, 0, 0.4 + s, 1.0)),
+# Each metal level above Metal1: its name, layer and the stack of the via under it
+METAL_LEVELS = [
+    ("M2", "metal2", lambda **k: via_stack(**k)),
+    ("M3", "metal3", lambda **k: via2_stack(**k)),
+]
+
+
+@pytest.mark.parametrize("name, layer, stack", METAL_LEVELS, ids=["Metal2", "Metal3"])
+def test_metal_rules(name, layer, stack):
+    print(f"{layer.capitalize()} rules")
+    at_and_past(f"{name}.a", lambda w: _boxes((layer, 0, 0, w, 1.0)), rule("Mn_a"), rule("Mn_a") - STEP)
+    at_and_past(f"{name}.b", lambda s: _boxes((layer, 0, 0, 0.2, 1.0), (layer, 0.2 + s, 0, 0.4 + s, 1.0)),
                 rule("Mn_b"), rule("Mn_b") - STEP)
-    at_and_past("M2.c", lambda e: via_stack(metal2_side=e), rule("Mn_c"), rule("Mn_c") - STEP)
-    at_and_past("M2.c1", lambda e: via_stack(metal2_side=rule("Mn_c"), metal2_top=e),
+    at_and_past(f"{name}.c", lambda e: stack(**{f"{layer}_side": e}), rule("Mn_c"), rule("Mn_c") - STEP)
+    at_and_past(f"{name}.c1", lambda e: stack(**{f"{layer}_side": rule("Mn_c"), f"{layer}_top": e}),
                 rule("Vn_c1"), rule("Vn_c1") - STEP)
-    expect_rule("M2.c1 via off Metal2", via_stack(metal2_side=-STEP), "M2.c1")
+    expect_rule(f"{name}.c1 via off {layer.capitalize()}", stack(**{f"{layer}_side": -STEP}), f"{name}.c1")
 
     side = 0.4
     height = round(rule("Mn_d") / side, 3)
     assert nm(side) * nm(height) == round(rule("Mn_d") * 1e6)
-    at_and_past("M2.d", lambda h: _boxes(("metal2", 0, 0, side, h)), height, height - STEP)
-
-
-def test_via2_rules():
-    print("Via2 rules")
-    size = rule("Vn_a")
-    at_and_past("V2.a", lambda a: via2_stack(size=a), size, size + STEP)
-    expect_rule(f"V2.a at {size - STEP:.3f} um", via2_stack(size=size - STEP), "V2.a")
-
-    def pair(s):
-        drawing = _boxes(("via2", 0, 0, size, size), ("via2", size + s, 0, 2 * size + s, size))
-        drawing.box("metal2", -0.06, -0.2, 2 * size + s + 0.06, size + 0.2)
-        drawing.box("metal3", -0.06, -0.2, 2 * size + s + 0.06, size + 0.2)
-        return drawing
-    at_and_past("V2.b", pair, rule("Vn_b"), rule("Vn_b") - STEP)
-    at_and_past("V2.c", lambda e: via2_stack(metal2_side=e), rule("Vn_c"), rule("Vn_c") - STEP)
-    at_and_past("V2.c1", lambda e: via2_stack(metal2_side=rule("Vn_c"), metal2_top=e),
-                rule("Vn_c1"), rule("Vn_c1") - STEP)
-    expect_rule("V2.c1 via off Metal2", via2_stack(metal2_side=-STEP), "V2.c1")
-
-
-def test_metal3_rules():
-    print("Metal3 rules")
-    at_and_past("M3.a", lambda w: _boxes(("metal3", 0, 0, w, 1.0)), rule("Mn_a"), rule("Mn_a") - STEP)
-    at_and_past("M3.b", lambda s: _boxes(("metal3", 0, 0, 0.2, 1.0), ("metal3", 0.2 + s, 0, 0.4 + s, 1.0)),
-                rule("Mn_b"), rule("Mn_b") - STEP)
-    at_and_past("M3.c", lambda e: via2_stack(metal3_side=e), rule("Mn_c"), rule("Mn_c") - STEP)
-    at_and_past("M3.c1", lambda e: via2_stack(metal3_side=rule("Mn_c"), metal3_top=e),
-                rule("Vn_c1"), rule("Vn_c1") - STEP)
-    expect_rule("M3.c1 via off Metal3", via2_stack(metal3_side=-STEP), "M3.c1")
-
-    side = 0.4
-    height = round(rule("Mn_d") / side, 3)
-    assert nm(side) * nm(height) == round(rule("Mn_d") * 1e6)
-    at_and_past("M3.d", lambda h: _boxes(("metal3", 0, 0, side, h)), height, height - STEP)
+    at_and_past(f"{name}.d", lambda h: _boxes((layer, 0, 0, side, h)), height, height - STEP)
 
 
 def test_stacked_vias():

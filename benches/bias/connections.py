@@ -1,11 +1,14 @@
 """Devices by their connections"""
 
-import re
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from fabcml.netlist import MOS_MODELS, parse_number  # noqa: E402
 
 # Most that a group's width or length may differ from the schematic's, as LVS allows
 SIZE_TOLERANCE = 0.01
@@ -17,11 +20,10 @@ class MatchError(ValueError):
 
 def spice_number(text):
     """The float of a SPICE number such as 0.96u, 2.019e-17 or 1meg."""
-    match = NUMBER.fullmatch(text.strip())
-    if not match:
+    value = parse_number(text.strip())
+    if value is None:
         raise MatchError(f"'{text}' is not a SPICE number")
-    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    return value
 
 
 def join_continuations(text):
