@@ -851,25 +851,19 @@ def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5
             ripped = [other for other, (drawn, _, _) in routed.items() if _meets(grid, seeds[group][1], drawn)]
 
             # With nothing routed in its way, a group gets a wider corridor around its bare seed instead
-            if not ripped:
+            if ripped:
+                for other in ripped:
+                    del routed[other]
                 if log:
-                    log(f"route {drawing.cell}: {'/'.join(group)}: no routed group in its way, solved again in "
-                        f"a corridor of {REPAIR_CORRIDOR} steps")
-                drawn, pads, solve = _solve_in_corridor(drawing.cell, grid, terminals, obstacles, group,
-                                                        seeds[group], set(), mirror_nets, mirrored, det_limit,
-                                                        seed, pins, log, steps=REPAIR_CORRIDOR)
-                if log:
-                    log(f"route {drawing.cell}: {'/'.join(solve.group)}: {solve.status}, {solve.wall_s:.2f} s "
-                        f"wall, {solve.det_time:.2f} deterministic, {solve.wire_nm} nm, {solve.vias} vias")
-                routed[group] = ([replace(box, net=_base(box.net)) for box in drawn], pads, solve)
+                    log(f"route {drawing.cell}: {'/'.join(group)}: no route beside routed metal; rip-up {ripups} "
+                        f"of {RIP_UPS} lifts {', '.join('/'.join(other) for other in ripped)}")
+                pending = [group] + ripped + pending
                 continue
-            for other in ripped:
-                del routed[other]
             if log:
-                log(f"route {drawing.cell}: {'/'.join(group)}: no route beside routed metal; rip-up {ripups} "
-                    f"of {RIP_UPS} lifts {', '.join('/'.join(other) for other in ripped)}")
-            pending = [group] + ripped + pending
-            continue
+                log(f"route {drawing.cell}: {'/'.join(group)}: no routed group in its way, solved again in "
+                    f"a corridor of {REPAIR_CORRIDOR} steps")
+            solved = _solve_in_corridor(drawing.cell, grid, terminals, obstacles, group, seeds[group], set(),
+                                        mirror_nets, mirrored, det_limit, seed, pins, log, steps=REPAIR_CORRIDOR)
         drawn, pads, solve = solved
         if log:
             log(f"route {drawing.cell}: {'/'.join(solve.group)}: {solve.status}, {solve.wall_s:.2f} s wall, "
