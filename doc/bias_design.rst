@@ -308,7 +308,12 @@ unshared blocks; the NMOS row sets the length, and the two capacitors take
 the seeds of its 30 nets keep 150 to 600 elements contested, and with Metal3,
 Metal2 combs on NAMP, SLEEP_N, PC, VRFP, QTAIL and RTAIL and the repair of
 plan change R7, the groups ROUT and VRFP#3 lift each other in turn near the
-replica and the VRFP amplifier. The schematic therefore sits in benches/bias/,
+replica and the VRFP amplifier. VRFP#3 is the gate pad of the replica load
+XMRL, which sits under XMRL's own ROUT strip. The build with the committed
+floorplan ends after 10 min 26 s on one core with "group VRFP#3: no route
+after 20 rip-ups". Wider gaps (1.17 um) and XMRS placed before XMRL end the
+same way at other groups (REF, SLEEP_N or ROUT without a proof within the
+limit). The schematic therefore sits in benches/bias/,
 because ``make`` builds every folder under cells/ as a cell. To try the layout
 yourself, put mcml_bias.spice, mcml_bias.v and hints.toml from benches/bias/
 into a folder CELLS/mcml_bias/ and run::

@@ -335,7 +335,9 @@ O2    serious   A comb across a strip of another net leaves that strip no       
                 Via1 site in its band, so it must leave on Metal1 through the   lifts. In mcml_bias the NDIODE and VRFN strips under the NAMP
                 gates' channel                                                  comb leave that way
 O3    serious   Three groups whose only joint answer needs a lifted group       Open. The lifts are capped at 20 in a cell, so the build ends
-                routed before another repeat the same lifts                     with the group's name; a repeated state is not detected
+                routed before another repeat the same lifts                     with the group's name; a repeated state is not detected. The
+                                                                                mcml_bias floorplan shows it: ROUT and VRFP#3 lift each other
+                                                                                until the cap
 O4    minor     The order in which lifted groups are routed again is not        Covered. They are routed again in the order in which they were
                 stated                                                          routed, right after the group that lifted them; no set or hash
                                                                                 decides an order

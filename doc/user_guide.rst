@@ -78,7 +78,9 @@ mcml_bias
 mcml_bias drives VRFN and VRFP for every cell on its straps. VRFN sets each
 unit tail to three times IREF, and VRFP sets the loads so that a replica half
 gate swings three times IREF times its rppd resistor, 350 mV at tt with a
-10 uA IREF. doc/bias_design.rst describes the circuit and its benches.
+10 uA IREF. doc/bias_design.rst describes the circuit and its benches. The
+cell is not drawn yet: its schematic and benches are in benches/bias/, and
+sign-off judges its rows on that schematic.
 
 ======  =========  ==============================================================
 Pin     Direction  Use
