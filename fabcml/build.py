@@ -118,12 +118,14 @@ def _comb(net, y, xs):
     """Via1 with Metal1 and Metal2 pads on each strip centre, and a Metal2 wire along them, last."""
     shapes = []
     for x in xs:
-        shapes.append(Box("Via1.drawing", x - route.VIA // 2, y - route.VIA // 2, x + route.VIA // 2, y + route.VIA // 2, net))
+        half_cut = route.VIA // 2
+        shapes.append(Box("Via1.drawing", x - half_cut, y - half_cut, x + half_cut, y + half_cut, net))
         for layer in ("Metal1.drawing", "Metal2.drawing"):
             shapes.append(Box(layer, x - route.VIA_PAD // 2, y - route.VIA_PAD // 2,
                               x + route.VIA_PAD // 2, y + route.VIA_PAD // 2, net))
     half = route.WIRE["Metal2"] // 2
-    shapes.append(Box("Metal2.drawing", xs[0] - route.VIA_PAD // 2, y - half, xs[-1] + route.VIA_PAD // 2, y + half, net))
+    pad = route.VIA_PAD // 2
+    shapes.append(Box("Metal2.drawing", xs[0] - pad, y - half, xs[-1] + pad, y + half, net))
     return shapes
 
 
@@ -199,15 +201,16 @@ def build_cell(cell, cells_dir="cells", technology=None, log=print):
                   and t.shape.y0 <= y <= t.shape.y1]
         if len(strips) < 2:
             raise BuildError(f"{cell}: a comb needs two strips of {net} that cross y = {y} in {devices}")
-        comb = _comb(net, y, sorted((t.shape.x0 + t.shape.x1) // 2 for t in strips))
-        wire = comb[-1]
+        shapes = _comb(net, y, sorted((t.shape.x0 + t.shape.x1) // 2 for t in strips))
+        wire = shapes[-1]
+        space = route.SPACE["Metal2"]
         for other in combs:
-            if other.y0 == wire.y0 and other.x0 - route.SPACE["Metal2"] < wire.x1 and wire.x0 < other.x1 + route.SPACE["Metal2"]:
+            if other.y0 == wire.y0 and other.x0 - space < wire.x1 and wire.x0 < other.x1 + space:
                 raise BuildError(f"{cell}: the combs of {other.net} and {net} meet on the row at y = {y}")
         combs.append(wire)
         drawing.terminals = [t for t in drawing.terminals if t not in strips]
-        drawing.terminals.append(draw.Terminal(net, comb[-1], "comb"))
-        fixed = _dedupe(fixed + comb)
+        drawing.terminals.append(draw.Terminal(net, wire, "comb"))
+        fixed = _dedupe(fixed + shapes)
     nets = mirror_nets(specs, pairs)
     routing = route.route(drawing, fixed, columns, ROWS, mirror_nets=nets, axis2=placement.axis2,
                           det_limit=hints.get("route_limit", 5.0), pins=pins, track_pitch=TRACK,

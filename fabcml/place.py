@@ -248,9 +248,8 @@ def place(cell, devices, pairs, pitch, det_limit=20.0, seed=1, order=None):
 
     # leave room for every strip that crosses to the far rail to fall in a gap of the other row
     for device in devices:
-        crossing = sum(net == FAR_RAIL[device.row] for net in set(region_nets(device, False)) | set(region_nets(device, True)))
-        strips = device.fingers + 1 if crossing else 0
-        horizon += strips * (-(-2 * CROSSING // unit) + overlap + grid.gap)
+        if FAR_RAIL[device.row] in (device.source, device.drain):
+            horizon += (device.fingers + 1) * (-(-2 * CROSSING // unit) + overlap + grid.gap)
     max_sites = -(-horizon * unit // pitch.site)
     horizon = -(-max_sites * pitch.site // unit)
 
