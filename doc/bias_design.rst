@@ -299,23 +299,29 @@ Layout
 ------
 
 The cell is not drawn yet. The generator can draw everything it holds: the
-rppd resistor in the PMOS band with its body on VDD, the two MOS capacitors
-as long-gate devices, the 44 devices in one row in the order that
+rppd resistor in the PMOS band with its body on VDD, the two MOS capacitors as
+long-gate devices, the 44 devices in one row in the order that
 benches/bias/hints.toml gives, and wires on Metal3. The placement is 173.28 um
 long (361 sites, 655 um2, 90 times sg13g2_buf_1), with 0.69 um between
-unshared blocks; the NMOS row sets the length, and the two capacitors take
-79 and 94 um of it. The router does not finish: with Metal1 and Metal2 alone
-the seeds of its 30 nets keep 150 to 600 elements contested, and with Metal3,
-Metal2 combs on NAMP, SLEEP_N, PC, VRFP, QTAIL and RTAIL and the repair of
-plan change R7, the groups ROUT and VRFP#3 lift each other in turn near the
-replica and the VRFP amplifier. VRFP#3 is the gate pad of the replica load
-XMRL, which sits under XMRL's own ROUT strip. The build with the committed
-floorplan ends after 10 min 26 s on one core with "group VRFP#3: no route
-after 20 rip-ups". Wider gaps (1.17 um) and XMRS placed before XMRL end the
-same way at other groups (REF, SLEEP_N or ROUT without a proof within the
-limit). The schematic therefore sits in benches/bias/,
-because ``make`` builds every folder under cells/ as a cell. To try the layout
-yourself, put mcml_bias.spice, mcml_bias.v and hints.toml from benches/bias/
-into a folder CELLS/mcml_bias/ and run::
+unshared blocks. The NMOS row sets the length, and the two capacitors take 79
+and 94 um of it.
+
+The router does not finish. With Metal1 and Metal2 alone the seeds of its 30
+nets keep 150 to 600 elements contested. With Metal3, Metal2 combs on NAMP,
+SLEEP_N, PC, VRFP, QTAIL and RTAIL and the repair of plan change R7, the groups
+ROUT and VRFP#3 lift each other in turn near the replica and the VRFP
+amplifier. VRFP#3 is the gate pad of the replica load XMRL, which sits under
+XMRL's own ROUT strip. The build with the committed floorplan ends after
+10 min 26 s on one core with "group VRFP#3: no route after 20 rip-ups". Wider
+gaps (1.17 um) and XMRS placed before XMRL end the same way at other groups
+(REF, SLEEP_N or ROUT without a proof within the limit).
+
+The schematic therefore sits in benches/bias/, because ``make`` builds every
+folder under cells/ as a cell. Note for the drawn cell that on a scratch cell
+sign-off's LVS passed an rppd whose body terminal differed between schematic
+and layout, while netgen run directly with the kit's setup failed it, so the
+body's net needs a check of its own. To try the layout yourself, put
+mcml_bias.spice, mcml_bias.v and hints.toml from benches/bias/ into a folder
+CELLS/mcml_bias/ and run::
 
     python -m fabcml build mcml_bias --cells CELLS --out build/bias_layout
