@@ -533,3 +533,48 @@ def test_rip_up(rounds):
         assert any(line.endswith(" 0 contested elements") for line in lines)
         assert not repairs
     assert result.wire_nm == 5600
+
+
+def test_repair_widens_the_corridor(monkeypatch):
+    print("a group whose corridor holds no route, with nothing routed in its way")
+    terminals, columns, rows, lid = ripup_case()
+    original = route._solve
+    windows = []
+
+    # Refuse every window of one grid step around B, as a model with no route there would
+    def solve(cell, grid, terminals, obstacles, group, *arguments):
+        window = arguments[-1]
+        if group == ("B",):
+            windows.append(len(window))
+            if len(windows) < 3:
+                raise route.RoutingError(f"{cell}: group B: status INFEASIBLE", "INFEASIBLE")
+        return original(cell, grid, terminals, obstacles, group, *arguments)
+    monkeypatch.setattr(route, "_solve", solve)
+    lines = []
+    result, fixed = run(terminals, columns, rows=rows, extra=lid, order=["B"], log=lines.append)
+    for line in lines:
+        if "B:" in line:
+            print(f"  {line}")
+    print(f"  windows of B: {windows}")
+    assert any(line.endswith(f"B: no routed group in its way, solved again in a corridor of {route.REPAIR_CORRIDOR} "
+                             "steps") for line in lines)
+    assert len(windows) == 3 and windows[2] > windows[1]
+    assert not spacing_errors(fixed + result.shapes)
+
+
+def test_lifted_groups_come_back_in_their_order(monkeypatch):
+    print("a group that lifts two routed groups gets them back in the order they were routed")
+    terminals = [strip("A", 500, 800, 1400), strip("A", 1500, 800, 1400),
+                 strip("C", 500, 1900, 2400), strip("C", 1500, 1900, 2400),
+                 strip("B", 1000, 200, 700), strip("B", 1000, 2700, 3200)]
+    columns, rows = [500, 1000, 1500], (450, 1000, 1600, 2200, 2950)
+    wall = [Box("Metal2.drawing", 0, 0, 4000, 3400, "W")]
+    lines = []
+    with pytest.raises(route.RoutingError):
+        run(terminals, columns, rows=rows, extra=wall, order=["A", "C", "B"], log=lines.append)
+    lifts = [line for line in lines if "rip-up 1 of" in line]
+    print(f"  {lifts}")
+    assert lifts and lifts[0].endswith("B: no route beside routed metal; rip-up 1 of 20 lifts A, C")
+    after = [line.split(": ")[1] for line in lines[lines.index(lifts[0]) + 1:] if line.count(": ") >= 2][:2]
+    print(f"  next: {after}")
+    assert after == ["B", "A"]
