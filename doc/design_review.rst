@@ -339,8 +339,8 @@ O3    serious   Three groups whose only joint answer needs a lifted group       
                                                                                 mcml_bias floorplan shows it: ROUT and VRFP#3 lift each other
                                                                                 until the cap
 O4    minor     The order in which lifted groups are routed again is not        Covered. They are routed again in the order in which they were
-                stated                                                          routed, right after the group that lifted them; no set or hash
-                                                                                decides an order
+                stated                                                          routed, right after the group that lifted them, which
+                                                                                tests/test_route.py checks; no set or hash decides an order
 O5    minor     A model that ends without a proof is answered by lifting,       Open for the missing proof: lifting frees elements only where
                 which does not make it smaller; a converged negotiation gets    routed metal stood. Fixed for the converged negotiation: every
                 no repair                                                       group that finds no route is repaired
