@@ -24,6 +24,7 @@ RESISTOR_WINDOW = {"n": (490, 1450), "p": (2440, 3430)}
 NMOS_GATE_PAD = (1580, 1880)
 PMOS_GATE_PAD = (2060, 2360)
 CONTACT = 160
+CONTACT_ENCLOSURE = 70
 CONTACT_PITCH = 340
 GATE_PAD = 300
 # Gate pads on Metal1 grow away from the rows, to the Metal1 space from the strips
@@ -75,7 +76,7 @@ def device_band(row, finger_w):
             raise DrawError(f"an NMOS finger of {finger_w} nm is wider than the {NMOS_TOP - NMOS_FLOOR} nm band")
 
         # A finger too narrow for a contact under the strip top sits on the band's floor instead
-        if NMOS_TOP - finger_w + 70 + CONTACT > NMOS_STRIP_TOP - ENDCAP:
+        if NMOS_TOP - finger_w + CONTACT_ENCLOSURE + CONTACT > NMOS_STRIP_TOP - ENDCAP:
             return NMOS_FLOOR, NMOS_FLOOR + finger_w
         return NMOS_TOP - finger_w, NMOS_TOP
     if PMOS_BOTTOM + finger_w > PMOS_CEILING:
@@ -117,8 +118,8 @@ def _contact_x(device, spec, region_x, shared, axis2, paired, supplies):
     return centre - centre % 5
 
 
-def _draw_resistor(drawing, device, spec, supplies):
-    """Draw an rppd body across the NMOS band, its heads joined to a rail or left as strips."""
+def _draw_resistor(drawing, device, spec):
+    """Draw an rppd body along its band, its heads joined to a rail or left as strips."""
     first, second = device.regions
     low, high = RESISTOR_WINDOW[device.row]
     half = rppd.block_height(spec.finger_w) // 2
@@ -146,14 +147,13 @@ def draw_devices(placement, specs, pitch, pairs=(), supplies=("VDD", "VSS")):
     drawing = Drawing(placement.cell, placement.width)
     shapes = drawing.shapes
     by_name = {spec.name: spec for spec in specs}
-    enclosure = 70
     shared = _shared_ends(placement, pitch, by_name)
     paired = {name for pair in pairs for name in pair}
 
     for device in placement.devices:
         spec = by_name[device.name]
         if spec.kind == "rppd":
-            _draw_resistor(drawing, device, spec, supplies)
+            _draw_resistor(drawing, device, spec)
             continue
         y0, y1 = device_band(device.row, spec.finger_w)
         length = block_length(spec, pitch)
@@ -165,9 +165,11 @@ def draw_devices(placement, specs, pitch, pairs=(), supplies=("VDD", "VSS")):
             region_x.append(gate_x + spec.length + 110 + CONTACT // 2)
         for cx, net in zip(region_x, device.regions):
             if device.row == "n":
-                cuts = _contact_column(cx, y0 + enclosure, min(y1 - enclosure, NMOS_STRIP_TOP - ENDCAP))
+                cuts = _contact_column(cx, y0 + CONTACT_ENCLOSURE,
+                                       min(y1 - CONTACT_ENCLOSURE, NMOS_STRIP_TOP - ENDCAP))
             else:
-                cuts = _contact_column(cx, max(y0 + enclosure, PMOS_STRIP_BOTTOM + ENDCAP), y1 - enclosure)
+                cuts = _contact_column(cx, max(y0 + CONTACT_ENCLOSURE, PMOS_STRIP_BOTTOM + ENDCAP),
+                                       y1 - CONTACT_ENCLOSURE)
             for cut in cuts:
                 shapes.append(Box("Cont.drawing", *cut, net))
             strip_y0 = cuts[0][1] - ENDCAP
