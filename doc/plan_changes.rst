@@ -122,6 +122,40 @@ the group is solved in a corridor of three steps around it. Every
 kept solve ends OPTIMAL. When every group routes at its first try, none of
 this happens, so mcml_buf_1 is routed as before.
 
+R8. A one-net group that finds no route in its first corridor is joined a
+terminal at a time. Each stage is a CP-SAT model, solved to OPTIMAL, that
+joins the terminal nearest to the metal routed so far for that net, and that
+metal takes part as one terminal. The stages start at the net's first
+terminal in the drawing's order, the distance is the Manhattan distance from
+the routed nodes to a terminal's box, and a tie goes to the earlier terminal.
+A pin's pad joins in the last stage. A strap is a terminal like any other.
+The metal of earlier stages, and every terminal still to come, is fixed metal
+of the net's own, so a stage keeps every rule to it and closes the gaps of R2
+as it does to a strip. A staged route is the shortest for each stage, not for
+the net. Where a stage finds no route, the net is solved again as one model
+in the same corridor, because an early stage can take the only way of a later
+one. In corridors of three steps, one model of mcml_bias's ROUT (seven
+terminals) ended UNKNOWN after 20 deterministic seconds, while each of its six
+stages ends OPTIMAL within about one. A first attempt stays one model:
+joining every net of seven terminals or more in stages from the start was
+tried on mcml_bias, and its REF, which one model routes at once, then found
+no route.
+
+The second attempt of R7, which let a group use what the later seeds hold,
+now takes a corridor of three steps, and every element that a later seed
+takes or blocks costs 4000 nm of wire more instead of nothing. A one-net group
+is joined in stages there, and a mirror pair stays one model. A group goes on
+to that attempt when its first ends infeasible or, for a one-net group,
+without a proof. A group that still finds no route is seeded on the bare grid
+with every element that routed metal blocks costing 4000 nm more, so that the
+seed lifts as few routed groups as it can. A seed that meets no routed group
+is first solved in a corridor of three steps around itself. Where that fails,
+the seed at plain costs decides what is lifted, and where that seed meets no
+routed group either, the group is solved in a corridor of three steps around
+it. A lift that comes back to a routing it has already been in fails the
+build at once. Every kept solve still ends OPTIMAL. Every group of mcml_buf_1
+routes at its first try, so mcml_buf_1 is routed as before.
+
 R5. Every signal pin (every port but VDD, VSS, VRFN and VRFP) gets an access
 pad: a Metal1 square of 0.29 um centred on a Metal2 track of the kit's tech
 LEF (x a multiple of 0.48 um from the cell origin) and on a routing row. No

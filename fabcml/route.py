@@ -1,5 +1,6 @@
 """Grid router"""
 
+import bisect
 import heapq
 import time
 from dataclasses import dataclass, replace
@@ -20,10 +21,16 @@ VIA_COST = 400
 PAIR_REACH = 115
 BUCKET = 200
 
-# Grid steps kept around the seed route for the exact model, and for a repaired group with nothing
-# routed in its way
+# Grid steps kept around the seed route for a group's first model, and for its second attempt and
+# its repairs
 CORRIDOR = 1
 REPAIR_CORRIDOR = 3
+
+# The extra cost of an element that a later group's seed takes or excludes, where a group may use it
+DEAR_COST = 4000
+
+# The extra cost of an element that routed metal blocks, for a seed that may lift routed groups
+LIFT_COST = 4000
 
 # Routed groups lifted at most this often when a repair finds a group cut off
 RIP_UPS = 20
@@ -236,6 +243,7 @@ class _Grid:
         self.keepouts = []       # (pad, element): no net may use the element beside a used pad
         self.gaps = []           # (first, second, gaps): one net must close each gap to use both
         self.cache = {}
+        self.effects = {}
         self.mirrored = {}
         self.columns_mirror = None
         self.links = {}
@@ -349,14 +357,28 @@ class _Grid:
         return found
 
 
+@dataclass(frozen=True)
+class _Joined:
+    """The metal that earlier stages of a staged solve have routed for a net, taken as one terminal."""
+    net: str
+    nodes: tuple
+    kind: str = "joined"
+
+
+def _nodes(grid, terminal):
+    """The grid nodes where a route may join a terminal."""
+    if isinstance(terminal, _Joined):
+        return list(terminal.nodes)
+    return _terminal_nodes(grid, terminal.shape)
+
+
 def _terminal_nodes(grid, shape):
     layer = _layer_of(shape)
-    nodes = []
-    for column, x in enumerate(grid.columns):
-        for row, y in enumerate(grid.rows):
-            if shape.x0 + WIRE[layer] // 2 <= x <= shape.x1 - WIRE[layer] // 2 and shape.y0 <= y <= shape.y1:
-                nodes.append((layer, column, row))
-    return nodes
+    first = bisect.bisect_left(grid.columns, shape.x0 + WIRE[layer] // 2)
+    last = bisect.bisect_right(grid.columns, shape.x1 - WIRE[layer] // 2)
+    bottom = bisect.bisect_left(grid.rows, shape.y0)
+    top = bisect.bisect_right(grid.rows, shape.y1)
+    return [(layer, column, row) for column in range(first, last) for row in range(bottom, top)]
 
 
 def _mirror_map(grid, axis2):
@@ -377,33 +399,57 @@ def _mirror_map(grid, axis2):
     return mirrored
 
 
+def _effects(grid, box):
+    """What a fixed shape does to the elements near it: (position, blocks every net, clashes, gaps),
+    where clashes tells whether any shape clashes and gaps lists the gaps that a use by the
+    shape's own net must bridge. Cached on the grid, since most shapes stay fixed."""
+    found = grid.effects.get(box)
+    if found is not None:
+        return found
+    found = []
+    reach = max(max(SPACE.values()), VIA_SPACE)
+    for position in grid.near(box, reach):
+        element = grid.elements[position]
+        shapes = element.shapes + element.keepout if box.net == KEEPOUT else element.shapes
+        every = False
+        clashes = False
+        gaps = []
+        for shape in shapes:
+            kind = _clash(shape, box)
+            if kind is None:
+                continue
+            clashes = True
+            if kind == "via" or box.net == KEEPOUT:
+                every = True
+            elif kind == "near":
+                gaps.append(_gap_of(shape, box))
+
+        # A pad may not sit under any Metal2 or beside any via, its own net's included
+        if element.kind == "pad" and box.layer in ("Metal2.drawing", "Via1.drawing", "Metal3.drawing",
+                                                    "Via2.drawing"):
+            if any(_clash(shape, box) for shape in element.keepout):
+                every = clashes = True
+        if clashes:
+            found.append((position, every, tuple(gaps)))
+    grid.effects[box] = found
+    return found
+
+
 def _allowed(grid, obstacles, nets, pins):
     """Which net may use which element, and the gaps each use must bridge to fixed metal."""
     blocked = {}
     needs = {}
-    reach = max(max(SPACE.values()), VIA_SPACE)
     for box in obstacles:
-        for position in grid.near(box, reach):
-            element = grid.elements[position]
-            shapes = element.shapes + element.keepout if box.net == KEEPOUT else element.shapes
-            for shape in shapes:
-                kind = _clash(shape, box)
-                if kind is None:
-                    continue
-                forbidden = blocked.setdefault(position, set())
-                if kind == "via" or box.net == KEEPOUT:
-                    forbidden.update(nets)
-                else:
-                    forbidden.update(net for net in nets if _base(net) != box.net)
-                    for net in nets:
-                        if kind == "near" and _base(net) == box.net:
-                            needs.setdefault((net, position), []).append(_gap_of(shape, box))
-
-            # A pad may not sit under any Metal2 or beside any via, its own net's included
-            if element.kind == "pad" and box.layer in ("Metal2.drawing", "Via1.drawing", "Metal3.drawing",
-                                                        "Via2.drawing"):
-                if any(_clash(shape, box) for shape in element.keepout):
-                    blocked.setdefault(position, set()).update(nets)
+        for position, every, gaps in _effects(grid, box):
+            forbidden = blocked.setdefault(position, set())
+            if every:
+                forbidden.update(nets)
+                continue
+            for net in nets:
+                if _base(net) != box.net:
+                    forbidden.add(net)
+                elif gaps:
+                    needs.setdefault((net, position), []).extend(gaps)
     allowed = []
     for position, element in enumerate(grid.elements):
         for net in nets:
@@ -535,6 +581,11 @@ def _group_seed(cell, grid, terminals, allowed, group, pins, costs):
     return nodes, chosen
 
 
+def _excluded(grid, group_seed):
+    """The elements that a seed takes or excludes for any other group."""
+    return set().union(*(grid.conflicts[position] for position in group_seed[1]))
+
+
 def _negotiate(cell, grid, terminals, obstacles, groups, pins, rounds, log=None):
     """Seed every group so that no seed uses an element that another seed's elements exclude, by
     negotiated congestion: contested elements grow dearer each round."""
@@ -550,10 +601,13 @@ def _negotiate(cell, grid, terminals, obstacles, groups, pins, rounds, log=None)
                 if other != group and other in blocked:
                     for position in blocked[other]:
                         taken[position] = taken.get(position, 0) + 1
-            costs = [base[position] + SHARE_COST * round_ * taken.get(position, 0) + history.get(position, 0)
-                     for position in range(len(base))]
+            costs = list(base)
+            for position, count in taken.items():
+                costs[position] += SHARE_COST * round_ * count
+            for position, extra in history.items():
+                costs[position] += extra
             seeds[group] = _group_seed(cell, grid, terminals, allowed[group], group, pins, costs)
-            blocked[group] = set().union(*(grid.conflicts[position] for position in seeds[group][1]))
+            blocked[group] = _excluded(grid, seeds[group])
 
         # Find elements that one seed uses and another excludes
         contested = set()
@@ -573,16 +627,18 @@ def _negotiate(cell, grid, terminals, obstacles, groups, pins, rounds, log=None)
     return seeds, blocked
 
 
-def _solve(cell, grid, terminals, obstacles, group, mirror_nets, mirrored, det_limit, seed, pins=(), window=None):
-    """Route the nets of one group at their least wire cost, around obstacles (Box with a net)."""
+def _solve(cell, grid, terminals, obstacles, group, mirror_nets, mirrored, det_limit, seed, pins=(), window=None,
+           dear=frozenset()):
+    """Route the nets of one group at their least wire cost, around obstacles (Box with a net).
+    An element in dear costs DEAR_COST more."""
     started = time.time()
     elements = grid.elements
     nets = sorted(group)
     model = cp_model.CpModel()
     allowed, needs = _allowed(grid, obstacles, nets, pins)
     for index, terminal in ((i, t) for net in nets for i, t in enumerate(terminals[net])):
-        if not _terminal_nodes(grid, terminal.shape):
-            raise RoutingError(f"{cell}: terminal {index} of net {terminal.net} ({terminal.shape}) meets no grid node",
+        if not _nodes(grid, terminal):
+            raise RoutingError(f"{cell}: terminal {index} of net {terminal.net} ({terminal}) meets no grid node",
                                "MODEL_INVALID")
     use = {key: model.NewBoolVar("") for key in allowed if window is None or key[1] in window}
 
@@ -651,11 +707,11 @@ def _solve(cell, grid, terminals, obstacles, group, mirror_nets, mirrored, det_l
             else:
                 arcs.append((element.a, element.b, position))
                 arcs.append((element.b, element.a, position))
-            cost.append(element.cost * use[(net, position)])
+            cost.append((element.cost + (DEAR_COST if position in dear else 0)) * use[(net, position)])
         for index, terminal in enumerate(terminals[net]):
-            nodes = _terminal_nodes(grid, terminal.shape)
+            nodes = _nodes(grid, terminal)
             if not nodes:
-                raise RoutingError(f"{cell}: terminal {index} of net {net} ({terminal.shape}) meets no grid node",
+                raise RoutingError(f"{cell}: terminal {index} of net {net} ({terminal}) meets no grid node",
                                    "MODEL_INVALID")
             for node in nodes:
                 arcs.append((("T", net, index), node, None))
@@ -728,10 +784,55 @@ def _meets(grid, elements, drawn):
     return False
 
 
+def _solve_staged(cell, grid, terminals, obstacles, group, det_limit, seed, pins, window, dear, log):
+    """Route a one-net group terminal by terminal: each stage joins the terminal nearest to the
+    metal routed so far, which takes part as one terminal, and a pin's pad joins last."""
+    net = group[0]
+    remaining = list(terminals[net][1:])
+    nodes = set(_nodes(grid, terminals[net][0]))
+    drawn = []
+    access = {}
+    wall = det = wire = vias = 0
+
+    def distance(terminal):
+        xs = [grid.columns[column] for _, column, _ in nodes]
+        ys = [grid.rows[row] for _, _, row in nodes]
+        box = terminal.shape
+        return min(max(0, box.x0 - x, x - box.x1) + max(0, box.y0 - y, y - box.y1) for x, y in zip(xs, ys))
+
+    while remaining or (net in pins and not access):
+        stage = [_Joined(net, tuple(sorted(nodes)))]
+        if remaining:
+            terminal = min(remaining, key=distance)
+            remaining.remove(terminal)
+            stage.append(terminal)
+        last = not remaining
+        shapes, pads, solve = _solve(cell, grid, {**terminals, net: stage}, obstacles + drawn, group, (), None,
+                                     det_limit, seed, pins if last else (), window, dear)
+        if log:
+            log(f"route {cell}: {net}: stage joins {len(stage) - 1} terminal{'s' if len(stage) > 2 else ''}"
+                f"{' and its pad' if last and net in pins else ''}, {solve.status}, {solve.det_time:.2f} deterministic")
+        drawn += shapes
+        access.update(pads)
+        for box in shapes:
+            if _layer_of(box) in LAYERS and box.net != KEEPOUT:
+                nodes.update(_terminal_nodes(grid, box))
+        if len(stage) == 2:
+            nodes.update(_nodes(grid, stage[1]))
+        wall += solve.wall_s
+        det += solve.det_time
+        wire += solve.wire_nm
+        vias += solve.vias
+    return drawn, access, Solve(tuple(group), "OPTIMAL", wall, det, wire, vias)
+
+
 def _solve_in_corridor(cell, grid, terminals, obstacles, group, group_seed, later, mirror_nets, mirrored,
                        det_limit, seed, pins, log, steps=None):
-    """Solve a group in the corridor of its seed without the later seeds' elements, and then with them."""
-    attempts = [(CORRIDOR, True), (CORRIDOR, False)]
+    """Solve a group in a corridor of CORRIDOR steps around its seed without the later seeds'
+    elements, and then in one of REPAIR_CORRIDOR steps with them at DEAR_COST each, where a one-net
+    group joins its terminals a stage at a time, and as one model where a stage finds no route.
+    Given steps, only the second is tried, that wide."""
+    attempts = [(CORRIDOR, True), (REPAIR_CORRIDOR, False)]
     if steps is not None:
         attempts = [(steps, False)]
     for number, (steps, spare) in enumerate(attempts):
@@ -741,16 +842,28 @@ def _solve_in_corridor(cell, grid, terminals, obstacles, group, group_seed, late
         window = {position for position, element in enumerate(grid.elements)
                   if element.a in kept and element.b in kept and not (spare and position in later)}
         try:
+            if len(group) == 1 and not spare:
+                try:
+                    return _solve_staged(cell, grid, terminals, obstacles, group, det_limit, seed, pins, window,
+                                         frozenset(later), log)
+                except RoutingError as error:
+                    # An early stage can take the only way of a later one, which one model would see
+                    if error.status not in ("INFEASIBLE", "UNKNOWN", "FEASIBLE"):
+                        raise
+                    if log:
+                        log(f"route {cell}: {group[0]}: a stage ends {error.status}, solved again as one model")
             return _solve(cell, grid, terminals, obstacles, group, mirror_nets, mirrored, det_limit, seed, pins,
-                          window)
+                          window, frozenset(later))
         except RoutingError as error:
-            # A model that finds nothing within its limit would only grow in a wider corridor
-            if error.status != "INFEASIBLE" or number == len(attempts) - 1:
+            # A pair's model that finds nothing within its limit would only grow in a wider corridor
+            last = number == len(attempts) - 1
+            if last or error.status not in ("INFEASIBLE", "UNKNOWN", "FEASIBLE") or \
+                    (error.status != "INFEASIBLE" and len(group) == 2):
                 raise
             if log:
                 next_steps = attempts[number + 1][0]
-                log(f"route {cell}: {'/'.join(group)}: INFEASIBLE beside the later seeds, solved again "
-                    f"in a corridor of {next_steps} steps that they may use")
+                log(f"route {cell}: {'/'.join(group)}: {error.status} beside the later seeds, solved again "
+                    f"in a corridor of {next_steps} steps where they cost more")
 
 
 def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5.0, seed=1,
@@ -811,6 +924,7 @@ def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5
     routed = {}
     pending = list(groups)
     ripups = 0
+    visited = {}
     while pending:
         group = pending.pop(0)
         later = set().union(*(blocked[other] for other in pending))
@@ -826,6 +940,7 @@ def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5
         if not seeds[group][1] <= usable:
             try:
                 seeds[group] = _group_seed(drawing.cell, grid, terminals, allowed, group, pins, costs)
+                blocked[group] = _excluded(grid, seeds[group])
                 if log:
                     log(f"route {drawing.cell}: {'/'.join(group)}: seeded again around routed metal")
             except RoutingError:
@@ -846,9 +961,39 @@ def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5
                 raise RoutingError(f"{drawing.cell}: group {'/'.join(group)}: no route after {RIP_UPS} rip-ups",
                                    "INFEASIBLE")
             ripups += 1
+
+            # Fail at once where lifting has come back to a state it has been in
+            state = (group, tuple((other, tuple(routed[other][0])) for other in sorted(routed)))
+            if state in visited:
+                raise RoutingError(f"{drawing.cell}: group {'/'.join(group)}: rip-up {ripups} comes back to the "
+                                   f"routing of rip-up {visited[state]}", "INFEASIBLE")
+            visited[state] = ripups
+
+            # Seed on the bare grid, where an element that routed metal blocks costs LIFT_COST more,
+            # so that the seed lifts as few groups as it can
             bare = _allowed(grid, fixed_obstacles, sorted(group), pins)[0]
-            seeds[group] = _group_seed(drawing.cell, grid, terminals, bare, group, pins, costs)
+            lifting = [cost + (LIFT_COST if position not in usable else 0) for position, cost in enumerate(costs)]
+            seeds[group] = _group_seed(drawing.cell, grid, terminals, bare, group, pins, lifting)
             ripped = [other for other, (drawn, _, _) in routed.items() if _meets(grid, seeds[group][1], drawn)]
+            solved = None
+
+            # A seed clear of routed metal gets a wide corridor of its own, and after that the seed at
+            # plain costs decides what is lifted
+            if not ripped:
+                try:
+                    solved = _solve_in_corridor(drawing.cell, grid, terminals, obstacles, group, seeds[group],
+                                                later - seeds[group][1], mirror_nets, mirrored, det_limit, seed,
+                                                pins, log, steps=REPAIR_CORRIDOR)
+                    if log:
+                        log(f"route {drawing.cell}: {'/'.join(group)}: routed in a corridor of {REPAIR_CORRIDOR} "
+                            "steps around its way clear of routed metal")
+                except RoutingError as error:
+                    if error.status not in ("INFEASIBLE", "UNKNOWN", "FEASIBLE"):
+                        raise
+                    seeds[group] = _group_seed(drawing.cell, grid, terminals, bare, group, pins, costs)
+                    ripped = [other for other, (drawn, _, _) in routed.items()
+                              if _meets(grid, seeds[group][1], drawn)]
+            blocked[group] = _excluded(grid, seeds[group])
 
             # With nothing routed in its way, a group gets a wider corridor around its bare seed instead
             if ripped:
@@ -859,11 +1004,13 @@ def route(drawing, fixed, columns, rows, mirror_nets=(), axis2=None, det_limit=5
                         f"of {RIP_UPS} lifts {', '.join('/'.join(other) for other in ripped)}")
                 pending = [group] + ripped + pending
                 continue
-            if log:
-                log(f"route {drawing.cell}: {'/'.join(group)}: no routed group in its way, solved again in "
-                    f"a corridor of {REPAIR_CORRIDOR} steps")
-            solved = _solve_in_corridor(drawing.cell, grid, terminals, obstacles, group, seeds[group], set(),
-                                        mirror_nets, mirrored, det_limit, seed, pins, log, steps=REPAIR_CORRIDOR)
+            if solved is None:
+                if log:
+                    log(f"route {drawing.cell}: {'/'.join(group)}: no routed group in its way, solved again in "
+                        f"a corridor of {REPAIR_CORRIDOR} steps")
+                solved = _solve_in_corridor(drawing.cell, grid, terminals, obstacles, group, seeds[group],
+                                            later - seeds[group][1], mirror_nets, mirrored, det_limit, seed, pins,
+                                            log, steps=REPAIR_CORRIDOR)
         drawn, pads, solve = solved
         if log:
             log(f"route {drawing.cell}: {'/'.join(solve.group)}: {solve.status}, {solve.wall_s:.2f} s wall, "

@@ -331,21 +331,27 @@ def test_negotiation_rounds_limit(rounds):
     assert len(reseeded) == (1 if rounds == 1 else 0)
 
 
-def test_repair_that_finds_no_route_fails():
-    print("two crossing nets with Metal1 alone, one round")
+@pytest.mark.parametrize("cap", [1, route.RIP_UPS])
+def test_repair_that_finds_no_route_fails(monkeypatch, cap):
+    print(f"two crossing nets with Metal1 alone, one round, at most {cap} rip-ups")
     terminals = [strip("A", 500, 800, 1400), strip("A", 1500, 800, 1400),
                  strip("B", 1000, 200, 700), strip("B", 1000, 1900, 2400)]
     columns, rows = [500, 1000, 1500], (450, 1000, 1600, 2200)
+    monkeypatch.setattr(route, "RIP_UPS", cap)
     # cover the area with Metal2 of another net, which leaves Metal1 alone to cross on
     wall = [Box("Metal2.drawing", 0, 0, 4000, 2600, "W")]
     lines = []
     with pytest.raises(route.RoutingError) as caught:
         run(terminals, columns, rows=rows, rounds=1, extra=wall, log=lines.append)
-    lifts = [line for line in lines if f"of {route.RIP_UPS} lifts" in line]
+    lifts = [line for line in lines if f"of {cap} lifts" in line]
     print(f"  {caught.value}; {len(lifts)} rip-ups logged")
     assert caught.value.status == "INFEASIBLE"
-    assert f"no route after {route.RIP_UPS} rip-ups" in str(caught.value)
-    assert len(lifts) == route.RIP_UPS
+
+    # The two nets lift each other, which the second lift of A shows, unless the cap comes first
+    if cap == 1:
+        assert f"no route after 1 rip-ups" in str(caught.value) and len(lifts) == 1
+    else:
+        assert "rip-up 3 comes back to the routing of rip-up 1" in str(caught.value) and len(lifts) == 2
 
 
 @pytest.mark.parametrize("rounds", [0, -1, 1.5, True])
@@ -535,30 +541,35 @@ def test_rip_up(rounds):
     assert result.wire_nm == 5600
 
 
-def test_repair_widens_the_corridor(monkeypatch):
-    print("a group whose corridor holds no route, with nothing routed in its way")
+@pytest.mark.parametrize("refused, line", [
+    (3, "B: routed in a corridor of 3 steps around its way clear of routed metal"),
+    (5, "B: no routed group in its way, solved again in a corridor of 3 steps")])
+def test_repair_widens_the_corridor(monkeypatch, refused, line):
+    print(f"a group with nothing routed in its way whose first {refused} models find no route")
     terminals, columns, rows, lid = ripup_case()
     original = route._solve
     windows = []
 
-    # Refuse every window of one grid step around B, as a model with no route there would
-    def solve(cell, grid, terminals, obstacles, group, *arguments):
-        window = arguments[-1]
+    # Refuse B's first models, as models with no route in their windows would: one step around its seed,
+    # three steps in stages and as one model, and for five also both around its way clear of routed metal
+    def solve(cell, grid, terminals, obstacles, group, mirror_nets, mirrored, det_limit, seed, pins=(), window=None,
+              dear=frozenset()):
         if group == ("B",):
             windows.append(len(window))
-            if len(windows) < 3:
+            if len(windows) <= refused:
                 raise route.RoutingError(f"{cell}: group B: status INFEASIBLE", "INFEASIBLE")
-        return original(cell, grid, terminals, obstacles, group, *arguments)
+        return original(cell, grid, terminals, obstacles, group, mirror_nets, mirrored, det_limit, seed, pins, window,
+                        dear)
     monkeypatch.setattr(route, "_solve", solve)
     lines = []
     result, fixed = run(terminals, columns, rows=rows, extra=lid, order=["B"], log=lines.append)
-    for line in lines:
-        if "B:" in line:
-            print(f"  {line}")
+    for text in lines:
+        if "B:" in text:
+            print(f"  {text}")
     print(f"  windows of B: {windows}")
-    assert any(line.endswith(f"B: no routed group in its way, solved again in a corridor of {route.REPAIR_CORRIDOR} "
-                             "steps") for line in lines)
-    assert len(windows) == 3 and windows[2] > windows[1]
+    assert any(text.endswith(line) for text in lines)
+    assert any(text.endswith("B: a stage ends INFEASIBLE, solved again as one model") for text in lines)
+    assert len(windows) == refused + 1 and all(size > windows[0] for size in windows[1:])
     assert not spacing_errors(fixed + result.shapes)
 
 
@@ -578,3 +589,100 @@ def test_lifted_groups_come_back_in_their_order(monkeypatch):
     after = [line.split(": ")[1] for line in lines[lines.index(lifts[0]) + 1:] if line.count(": ") >= 2][:2]
     print(f"  next: {after}")
     assert after == ["B", "A"]
+
+
+def test_staged_solve_joins_every_terminal():
+    print("a staged solve joins four strips one at a time")
+    terminals = [strip("X", x, 800, 1400) for x in (2500, 500, 1500, 3500)]
+    grid = route._Grid([500, 1000, 1500, 2000, 2500, 3000, 3500], list(ROWS))
+    fixed = [t.shape for t in terminals]
+    lines = []
+    shapes, _, part = route._solve_staged("probe", grid, {"X": terminals}, fixed, ("X",), 1.0, 1, (), None,
+                                          frozenset(), lines.append)
+    for line in lines:
+        print(f"  {line}")
+    _, _, whole = route._solve("probe", grid, {"X": terminals}, fixed, ("X",), (), None, 1.0, 1)
+    print(f"  staged {part.wire_nm} nm in {len(lines)} stages, in one model {whole.wire_nm} nm")
+    assert len(lines) == 3
+    region = merged_metal1(fixed + shapes, "X")
+    assert region.count() == 1 and gap_count(region) == 0
+    assert part.wire_nm == whole.wire_nm == 3000
+
+
+def test_staged_solve_joins_the_pad_last():
+    print("a staged solve of a pin joins its access pad in the last stage")
+    pin = draw.Terminal("P", Box("Metal1.drawing", 620, 1400, 880, 1810, "P"), "gate")
+    terminals = [pin, strip("P", 1700, 1000, 2200), strip("P", 300, 1000, 2200)]
+    columns = [300, 480, 750, 960, 1440, 1700]
+    grid = route._Grid(columns, [1000, 1480, 1730, 2200], 480)
+    fixed = [t.shape for t in terminals]
+    lines = []
+    shapes, access, _ = route._solve_staged("probe", grid, {"P": terminals}, fixed, ("P",), 1.0, 1, {"P"}, None,
+                                            frozenset(), lines.append)
+    for line in lines:
+        print(f"  {line}")
+    print(f"  access at {access['P']}")
+    assert len(lines) == 2
+    assert "and its pad" not in lines[0] and "joins 1 terminal and its pad, OPTIMAL" in lines[1]
+    assert access["P"][0] % 480 == 0
+    drawn = [box for box in shapes if box.net != route.KEEPOUT]
+    assert not metal2_near(fixed + drawn, *access["P"])
+    assert not spacing_errors(fixed + drawn)
+
+
+@pytest.mark.parametrize("dear_row, used_row", [(1000, 1600), (1600, 1000)])
+def test_dear_elements_are_left(dear_row, used_row):
+    print(f"two equal ways on rows 1000 and 1600; the elements of row {dear_row} cost more")
+    terminals = [strip("X", 500, 900, 1700), strip("X", 1500, 900, 1700)]
+    grid = route._Grid([500, 1000, 1500], [1000, 1600])
+    dear = frozenset(position for position, element in enumerate(grid.elements)
+                     if element.kind == "edge" and element.a[2] == element.b[2] == [1000, 1600].index(dear_row))
+    shapes, _, part = route._solve("probe", grid, {"X": terminals}, [t.shape for t in terminals], ("X",), (), None,
+                                   1.0, 1, (), None, dear)
+    rows = {(box.y0 + box.y1) // 2 for box in shapes if box.layer == "Metal1.drawing" and box.x1 - box.x0 > 400}
+    print(f"  {part.wire_nm} nm on rows {sorted(rows)}")
+    assert rows == {used_row}
+    assert part.wire_nm == 1000
+
+
+@pytest.mark.parametrize("c_end, lifted", [(2500, "A"), (3500, "A, C")])
+def test_lift_as_few_groups_as_it_can(c_end, lifted):
+    print(f"A spans the row, C ends at {c_end}: the stuck group B lifts {lifted}")
+    terminals = [strip("A", 500, 800, 1200), strip("A", 3500, 800, 1200),
+                 strip("C", 500, 1400, 1800), strip("C", c_end, 1400, 1800),
+                 strip("B", 1500, 200, 600), strip("B", 1500, 2600, 3000)]
+    columns, rows = [500, 1000, 1500, 2000, 2500, 3000, 3500], (400, 1000, 1600, 2200, 2800)
+    lid = [Box("Metal2.drawing", 0, 0, 4000, 3400, "W")]
+    lines = []
+    with pytest.raises(route.RoutingError):
+        run(terminals, columns, rows=rows, extra=lid, order=["A", "C", "B"], rounds=1, log=lines.append)
+    lifts = [line for line in lines if "rip-up 1 of" in line]
+    print(f"  {lifts}")
+    assert lifts and lifts[0].endswith(f"B: no route beside routed metal; rip-up 1 of {route.RIP_UPS} lifts {lifted}")
+
+
+@pytest.mark.parametrize("refused, first", [
+    (3, "B: routed in a corridor of 3 steps around its way clear of routed metal"),
+    (5, f"B: no route beside routed metal; rip-up 1 of {route.RIP_UPS} lifts A")])
+def test_clear_seed_falls_back_to_plain_seed(monkeypatch, refused, first):
+    print(f"a stuck group whose cheapest way keeps clear of routed metal, {refused} models refused")
+    terminals = [strip("A", 500, 800, 1200), strip("A", 2500, 800, 1200),
+                 strip("B", 1500, 200, 600), strip("B", 1500, 2600, 3000)]
+    columns, rows = [500, 1000, 1500, 2000, 2500, 3000, 3500], (400, 1000, 1600, 2200, 2800)
+    lid = [Box("Metal2.drawing", 0, 0, 4000, 3400, "W")]
+    original = route._solve
+    refusals = []
+
+    # Refuse B's models beside A, and for five also both around its way clear of A
+    def solve(cell, grid, terminals, obstacles, group, *arguments):
+        if group == ("B",) and len(refusals) < refused:
+            refusals.append(group)
+            raise route.RoutingError(f"{cell}: group B: status INFEASIBLE", "INFEASIBLE")
+        return original(cell, grid, terminals, obstacles, group, *arguments)
+    monkeypatch.setattr(route, "_solve", solve)
+    lines = []
+    result, fixed = run(terminals, columns, rows=rows, extra=lid, order=["A", "B"], log=lines.append)
+    repairs = [line for line in lines if "rip-up" in line or "no routed group" in line or "clear of routed" in line]
+    print(f"  {repairs}")
+    assert repairs[0].endswith(first)
+    assert not spacing_errors(fixed + result.shapes)
