@@ -334,18 +334,58 @@ O1    serious   A comb on a strap's row, or two combs of different nets that    
 O2    serious   A comb across a strip of another net leaves that strip no       Open. The build then fails with the group's name after its
                 Via1 site in its band, so it must leave on Metal1 through the   lifts. In mcml_bias the NDIODE and VRFN strips under the NAMP
                 gates' channel                                                  comb leave that way
-O3    serious   Three groups whose only joint answer needs a lifted group       Open. The lifts are capped at 20 in a cell, so the build ends
-                routed before another repeat the same lifts                     with the group's name; a repeated state is not detected. The
-                                                                                mcml_bias floorplan shows it: ROUT and VRFP#3 lift each other
-                                                                                until the cap
+O3    serious   Three groups whose only joint answer needs a lifted group       Fixed by R8. A lift that comes back to a routing it has been in
+                routed before another repeat the same lifts                     fails the build at once with both rip-up numbers, which
+                                                                                tests/test_route.py checks. ROUT and VRFP#3 no longer meet:
+                                                                                the committed floorplan routes without a lift
 O4    minor     The order in which lifted groups are routed again is not        Covered. They are routed again in the order in which they were
                 stated                                                          routed, right after the group that lifted them, which
                                                                                 tests/test_route.py checks; no set or hash decides an order
-O5    minor     A model that ends without a proof is answered by lifting,       Open for the missing proof: lifting frees elements only where
-                which does not make it smaller; a converged negotiation gets    routed metal stood. Fixed for the converged negotiation: every
-                no repair                                                       group that finds no route is repaired
+O5    minor     A model that ends without a proof is answered by lifting,       Fixed by R8 for one-net groups: such a group goes on to a
+                which does not make it smaller; a converged negotiation gets    corridor of three steps, joined in stages. Open for a mirror
+                no repair                                                       pair, which still goes on to lifting (Q7)
 O6    minor     A comb on rows 1.15, 1.48, 2.45 or 2.70 puts its pad off the    Fixed with O1
                 strip or too near a gate pad
 O7    minor     A comb over one strip leaves a Metal2 pad under its least area  Covered. A comb needs two strips of its net; the checker's
                                                                                 M2.d rule checks the least area
+====  ========  ==============================================================  ==============================================================
+
+Review of plan change R8
+------------------------
+
+Plan change R8 went to a third fresh reviewer, which saw only the plan, the
+router's changes R1 to R8 and the issue. The text it saw also joined every
+net of seven terminals or more in stages from the first attempt. That rule
+was dropped before the reviewer reported, because on mcml_bias it left REF
+without a route where one model routes it at once. The reviewer checked Q1
+with a script of its own that enumerates every optimal path of each stage on
+a small grid. The other findings are reasoned.
+
+====  ========  ==============================================================  ==============================================================
+ID    Severity  Failing case                                                    What becomes of it
+====  ========  ==============================================================  ==============================================================
+Q1    serious   An early stage bridges on Metal3 with a Via2 next to the only   Fixed. A staged attempt whose stage finds no route is solved
+                Via1 site of a terminal still to come, so the later stage       again as one model in the same corridor.
+                finds no route where one model of the net has one               tests/test_route.py checks the fallback. Each stage keeps every
+                                                                                rule to earlier stages' metal, because that metal is fixed
+                                                                                metal of the net's own
+Q2    serious   The seed that lifts least can be a way that no attempt tried,   Fixed. A seed that meets no routed group is first solved in a
+                so falling back to the plain seed lifts a group that could      corridor of three steps around itself, and only then does the
+                have stayed, and two groups then lift each other to the cap     plain seed decide what is lifted. A repeated routing fails at
+                                                                                once (O3). tests/test_route.py checks both branches
+Q3    serious   If a strap counted as the pin pad that joins last, seven gate   Covered. A strap is a terminal, not a pin pad: the stages start
+                pads would have to join each other before the strap             at the cluster's first terminal and join the strap when it is
+                                                                                the nearest. Strap nets have no access pad
+Q4    minor     The rule does not say how a stage treats terminals still to     Covered. Every terminal is fixed metal of its net in every
+                come                                                            stage, so a stage may touch it and must close any gap to it
+Q5    minor     No start, measure or tie-break is stated, so ties could make    Covered. Stages start at the net's first terminal in the
+                the route vary between runs                                     drawing's order, the measure is the Manhattan distance from
+                                                                                the routed nodes to the terminal's box, and a tie goes to the
+                                                                                earlier terminal in that order. No set or hash decides
+Q6    minor     Staging from the first attempt breaks the mirror symmetry of    Covered. Only one-net groups are staged; a pair stays one model
+                a pair on a tie
+Q7    minor     A mirror pair whose model ends without a proof skips the        Open. No cell with pairs has met it; mcml_buf_1's pairs route
+                second attempt and goes to lifting                              at their first try
+Q8    minor     The ROUT evidence compares unnamed corridors, and the penalty   Fixed in the text: both corridors are three steps, the one
+                is given in grid steps on an irregular grid                     model ended UNKNOWN, and the penalty is given in nm of wire
 ====  ========  ==============================================================  ==============================================================
