@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -485,16 +486,18 @@ def check_pin_access(lef_paths, workdir, log=print, track_sets=TRACK_SETS, phase
     if clashes:
         raise PinAccessError(f"the kit already has cells named {', '.join(clashes)}")
 
-    # run each track set in a fresh folder
+    # Run the track sets side by side, each in a fresh folder of its own
     workdir = Path(workdir)
-    results = []
-    for track_set in track_sets:
+
+    def run(track_set):
         folder = workdir / track_set
         if folder.exists():
             shutil.rmtree(folder)
         log(f"pinaccess {track_set}: {', '.join(cells)} with {TRACK_TITLES[track_set]}, "
             f"{phases} x offsets, in {folder}")
-        results.append(check_track_set(track_set, cells, kit, files, openroad, folder, phases, every_pin, log))
+        return check_track_set(track_set, cells, kit, files, openroad, folder, phases, every_pin, log)
+    with ThreadPoolExecutor(len(track_sets)) as pool:
+        results = list(pool.map(run, track_sets))
     return PinAccessResult(results)
 
 
