@@ -4,14 +4,17 @@ PY := .venv/bin/python
 VENV_STAMP := .venv/.fabcml-installed
 
 CELLS := $(patsubst cells/%/,%,$(wildcard cells/*/))
-SCHEMATICS := $(wildcard cells/*/*.spice) benches/bias/mcml_bias.spice
+SCHEMATICS := $(wildcard cells/*/*.spice)
 SOURCES := $(wildcard fabcml/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
 GROUPS := central
 
-.PHONY: all venv cells netcheck pinaccess sizing bias bench-route test pytest signoff $(GROUPS:%=signoff-%) clean
+# Cells whose schematics hold a kit resistor
+RESISTOR_CELLS := $(patsubst cells/%/,%,$(dir $(shell grep -l -i -E '^x.*[[:space:]](rppd|rhigh|rsil)[[:space:]]' cells/*/*.spice)))
+
+.PHONY: all venv cells netcheck pinaccess bodycheck sizing bias bench-route test pytest signoff $(GROUPS:%=signoff-%) clean
 .DELETE_ON_ERROR:
 
 # Require the kit
@@ -54,13 +57,21 @@ build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.spice $$(wildcard cells/$$*/*) $(
 
 # Check the schematics
 netcheck: | $(VENV_STAMP)
-	@echo "netcheck: gate connections in cells/*/*.spice and the bias schematic"
+	@echo "netcheck: gate connections in cells/*/*.spice"
 	$(PY) -m fabcml.netcheck $(SCHEMATICS)
 
 # Check pin access in OpenROAD
 pinaccess: $(LEF) | $(VENV_STAMP)
 	@echo "pinaccess: OpenROAD pin access on build/lef/*.lef"
 	$(PY) -m fabcml.pinaccess $(LEF) --workdir build/pinaccess
+
+# Compare resistor bodies, which sign-off's LVS leaves out, in the extracted netlists
+bodycheck: $(RESISTOR_CELLS:%=build/gds/%.gds) | $(VENV_STAMP)
+	@echo "bodycheck: resistor bodies of $(RESISTOR_CELLS) in signoff extract's netlists"
+	signoff extract signoff/central.toml $(RESISTOR_CELLS)
+	for cell in $(RESISTOR_CELLS); do \
+		$(PY) -m fabcml.bodycheck $$cell build/extracted/$$cell.spice cells/$$cell/$$cell.spice || exit 1; \
+	done
 
 # Run the sizing study
 sizing: $(GDS) | $(VENV_STAMP)
@@ -78,10 +89,11 @@ bench-route: | $(VENV_STAMP)
 	@echo "bench-route: routing time of each cell on one core"
 	$(PY) benches/route/bench.py
 
-# Run the tests, the pin access check and the sign-off
+# Run the tests, the pin access and body checks and the sign-off
 test: all
 	@$(MAKE) --no-print-directory pytest
 	@$(MAKE) --no-print-directory pinaccess
+	@$(MAKE) --no-print-directory bodycheck
 	@$(MAKE) --no-print-directory signoff
 
 pytest: | $(VENV_STAMP)

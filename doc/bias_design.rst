@@ -33,11 +33,12 @@ gate at tt, 9.75 and 29.30 uA at ss). The amplifier's offset moves MIRROR and
 not VRFN directly.
 
 MIRROR is a high-impedance current node, and with VRFN that would give the
-loop two low poles. XMZ, about 45 kohm (75 kohm at ss) from MIRROR to
+loop two low poles. XMZ, about 39 kohm (64 kohm at ss) from MIRROR to
 QTAIL, makes MIRROR resistive, so that VRFN carries the only low pole and the
 loop is compensated by its load. Any residual offset of the amplifier now
-moves a current of the offset over 45 kohm, 22 nA for each millivolt or
-0.2 % of IREF. MIRROR sits -0.4, 2.2 and -2.6 mV from QTAIL at tt, ss and ff
+moves a current of the offset over 39 kohm, 26 nA for each millivolt or
+0.26 % of IREF. These resistances are the 45 and 75 kohm that an earlier run
+measured at a width of 0.3 um, scaled to the present 0.35 um. MIRROR sits -0.4, 2.2 and -2.6 mV from QTAIL at tt, ss and ff
 in these runs.
 
 Two devices serve the start. XMST, a follower from SLEEP_N with its gate on
@@ -103,7 +104,7 @@ XMSP    sleep inverter                    PMOS  0.7     0.13    1        SLEEP
 XMSW    IREF switch                       PMOS  1.44    0.13    2        SLEEP
 XMD     diode, tail's length              NMOS  0.64    1.3     1        VRFN
 XMDF    footer copy under the diode       NMOS  0.64    0.13    1        SLEEP_N
-XMZ     drain resistor to QTAIL           NMOS  0.3     1.5     1        SLEEP_N
+XMZ     drain resistor to QTAIL           NMOS  0.35    1.5     1        SLEEP_N
 XMST    start-up follower from SLEEP_N    NMOS  3.84    0.13    4        MIRROR
 XMVN    VBP bias from VRFN                NMOS  0.64    1.3     1        VRFN
 XMVS    VBP bias from MIRROR at start-up  NMOS  0.3     1.3     1        MIRROR
@@ -198,51 +199,68 @@ standby ratio                 the unit gate's supply current awake over the bias
 Results
 -------
 
-Every row passes at tt and ss with one and with 200 unit gates
-(``python benches/bias/run.py``, that is ``make bias``, 36 decks in 64 s on 3
-cores).
+Every row passes at tt and ss with one and with 200 unit gates, both on the
+schematic and on the drawn cell's extracted netlist.
+
+On the schematic (``python benches/bias/run.py``, that is ``make bias``, 36
+decks in 65 s with two ngspice runs at a time):
 
 =============  ======  ==========  ===========  ============  ===================
 Row            Corner  Unit gates  Value        Limit         Worst case
 =============  ======  ==========  ===========  ============  ===================
-swing error    tt      1, 200      -1.64 %      within 5 %
-swing error    ss      1, 200      +1.63 %      within 5 %
+swing error    tt      1, 200      -1.62 %      within 5 %
+swing error    ss      1, 200      +1.56 %      within 5 %
 VRFP margin    tt      1, 200      292 mV       100 mV        above the low end
 VRFP margin    ss      1, 200      110 mV       100 mV        above the low end
 VRFP margin    ff      1, 200      480 mV       100 mV        below the high end
-phase margin   tt      1           61.9 deg     60 deg        VRFN loop
-phase margin   tt      200         84.6 deg     60 deg        VRFN loop
-phase margin   ss      1           63.5 deg     60 deg        VRFN loop
-phase margin   ss      200         85.2 deg     60 deg        VRFN loop
-settling       tt      1           34.0 ns      200 ns        start from 0 V
-settling       tt      200         173.4 ns     200 ns        wake-up
-settling       ss      1           39.5 ns      200 ns        start from 0 V
-settling       ss      200         166.4 ns     200 ns        wake-up
-wake swing     tt      200         220.0 mV     200 mV
-wake swing     ss      200         246.2 mV     200 mV
-standby ratio  tt      1           13030        1000          2.29 nA asleep
+phase margin   tt      1           66.6 deg     60 deg        VRFN loop
+phase margin   tt      200         85.9 deg     60 deg        VRFN loop
+phase margin   ss      1           67.8 deg     60 deg        VRFN loop
+phase margin   ss      200         86.4 deg     60 deg        VRFN loop
+settling       tt      1           33.2 ns      200 ns        start from 0 V
+settling       tt      200         175.4 ns     200 ns        wake-up
+settling       ss      1           40.3 ns      200 ns        start from 0 V
+settling       ss      200         173.4 ns     200 ns        VRFP let go from VDD
+wake swing     tt      200         220.1 mV     200 mV
+wake swing     ss      200         246.1 mV     200 mV
+standby ratio  tt      1           13023        1000          2.29 nA asleep
 =============  ======  ==========  ===========  ============  ===================
 
-At the operating point VRFN is 0.609, 0.710 and 0.533 V and VRFP 0.419, 0.259
-and 0.593 V at tt, ss and ff. The regulated swing is 341.4 mV against
-347.1 mV of reference at tt and 389.4 against 383.2 mV at ss. A unit gate at
+At the operating point VRFN is 0.609, 0.710 and 0.534 V and VRFP 0.419, 0.259
+and 0.593 V at tt, ss and ff. The regulated swing is 341.5 mV against
+347.1 mV of reference at tt and 389.2 against 383.2 mV at ss. A unit gate at
 the worst stated levels swings 287 mV and draws 29.80 uA at tt, and 307 mV and
-29.30 uA at ss. The VRFP amplifier's range is 0.127 to 0.940 V at tt, 0.150 to
+29.29 uA at ss. The VRFP amplifier's range is 0.127 to 0.940 V at tt, 0.150 to
 0.803 V at ss and 0.112 to 1.075 V at ff. The VRFP loop's phase margin is at
-least 89.0 degrees in every case; its unity-gain frequency is 11 to 12 MHz with
-200 unit gates and 62 to 83 MHz with one. Most of the swing error at tt is the
+least 89.1 degrees in every case; its unity-gain frequency is 11 to 12 MHz with
+200 unit gates and 63 to 83 MHz with one. Most of the swing error at tt is the
 VRFP amplifier's input error: ROUT sits 6.1 mV above REF there and 1.9 mV below
 it at ss.
 
 Sign-off runs the same figures through its own bench, ``[[bench]] mcml_bias``
 in signoff/central.toml, which writes its decks from the netlist that
-``signoff`` gives (benches/bias/signoff_bench.py). Until the cell is drawn that
-netlist is the bias's schematic with mcml_buf_1 extracted as the unit gate,
-and every row passes as its ROW/schematic item: swing error 1.64 % (tt), VRFP
-margin 109.65 mV (ss), phase margin 61.96 degrees (tt, one unit gate),
-settling 182.78 ns (tt, 200 unit gates), wake swing 218.58 mV (tt) and standby
-ratio 13030 (tt). The extracted buffer's wiring is what makes the settling
-9 ns slower than in ``make bias``, which uses the buffer's schematic.
+``signoff`` gives (benches/bias/signoff_bench.py). That netlist is the drawn
+bias as extracted, with mcml_buf_1 extracted as the unit gate. The rows of
+``signoff run signoff/central.toml`` in CI (build/signoff/central/spec/values.csv):
+
+=============  ==========  ===========  ===========  ============
+Row            Unit gates  tt           ss           Limit
+=============  ==========  ===========  ===========  ============
+swing error    1, 200      1.62 %       1.56 %       at most 5 %
+VRFP margin    1, 200      291.7 mV     109.8 mV     100 mV
+phase margin   1           62.83 deg    63.58 deg    60 deg
+phase margin   200         85.19 deg    85.73 deg    60 deg
+settling       1           34.12 ns     42.41 ns     200 ns
+settling       200         184.42 ns    195.55 ns    200 ns
+wake swing     200         218.98 mV    245.68 mV    200 mV
+standby ratio  1           13083        -            1000
+=============  ==========  ===========  ===========  ============
+
+The extraction costs the VRFN loop about 4 degrees at one unit gate. Before
+this layout XMZ was 0.3 um wide, and the extracted cell then gave 57.47
+degrees at tt and 58.66 at ss. The extracted netlists make the settling with
+200 gates 9 ns (tt) and 22 ns (ss) slower than in ``make bias``, which uses
+both schematics.
 
 Second figures
 --------------
@@ -250,45 +268,46 @@ Second figures
 ========================  ==================  ======================  ===============================================
 Figure                    Point               Bench                   Second figure
 ========================  ==================  ======================  ===============================================
-phase margin, VRFN loop   tt, 1 unit gate     61.9 deg (loop gain)    66.7 deg from a 3.45 % overshoot of a 1 % IREF
+phase margin, VRFN loop   tt, 1 unit gate     66.6 deg (loop gain)    70.5 deg from a 1.20 % overshoot of a 1 % IREF
                                                                       step, as for a two-pole loop
-phase margin, VRFP loop   tt, 1 unit gate     101.6 deg (loop gain)   no overshoot of a 2 mV reference step, which a
+phase margin, VRFP loop   tt, 1 unit gate     101.9 deg (loop gain)   no overshoot of a 2 mV reference step, which a
                                                                       two-pole loop shows from 76 deg up
-settling, VRFN loop       tt, 200 unit gates  60.6 ns (small step)    68.1 ns = ln(100)/(2 pi x 10.8 MHz)
-settling, VRFP loop       tt, 200 unit gates  64.5 ns (small step)    66.2 ns = ln(100)/(2 pi x 11.1 MHz)
-regulated swing           tt                  341.4 mV                347.1 mV = 3 x 9.920 uA x 11.663 kohm, from
+settling, VRFN loop       tt, 200 unit gates  70.9 ns (small step)    78.3 ns = ln(100)/(2 pi x 9.4 MHz)
+settling, VRFP loop       tt, 200 unit gates  64.8 ns (small step)    66.2 ns = ln(100)/(2 pi x 11.1 MHz)
+regulated swing           tt                  341.5 mV                347.1 mV = 3 x 9.920 uA x 11.663 kohm, from
                                                                       260 ohm/sq, 22.7/0.512 squares, 2 x 70 ohm heads
-regulated swing           ss                  389.4 mV                383.7 mV = 3 x 9.775 uA x 13.083 kohm, from
+regulated swing           ss                  389.2 mV                383.7 mV = 3 x 9.775 uA x 13.083 kohm, from
                                                                       286 ohm/sq and +2.0 % at 125 C
-standby current           tt, asleep          2.287 nA                2.211 nA, the sum of the off currents into VDD;
+standby current           tt, asleep          2.288 nA                2.213 nA, the sum of the off currents into VDD;
                                                                       the boosters' wide halves give 0.82 nA and the
                                                                       VRFN amplifier's tail 0.46 nA
 ========================  ==================  ======================  ===============================================
 
-With one unit gate the VRFP loop's small step settles in 19.3 ns against a
+With one unit gate the VRFP loop's small step settles in 19.2 ns against a
 one-pole estimate of 11.7 ns. Its phase margin there is over 90 degrees, which
 a one-pole loop cannot have, so the estimate does not apply at that point.
 
 What is thin and what is not covered
 ------------------------------------
 
-No row misses, but four have little room:
+No row misses, but four have little room on the extracted cell:
 
 - The VRFP margin at ss is 110 mV. VRFP is 0.259 V there, and the
   amplifier's range ends at 0.150 V, where its pull-down XMB8 (9.6/1 um)
   leaves saturation.
-- The VRFN loop's phase margin with one unit gate is 61.9 degrees at tt. It
-  rises with XMCN and falls with XMZ's resistance.
-- Settling with 200 unit gates takes 173.4 ns at tt on wake-up (182.8 ns
-  with the extracted buffer as the unit gate). The unit
-  gate's tail current is within 1 % after 57 ns; the rest is VRFP rising
-  from VSS.
-- The awake gate keeps 220.0 mV at tt while 20 gates wake. These figures do
+- The VRFN loop's phase margin with one unit gate is 62.83 degrees at tt. It
+  rises with XMCN and falls with XMZ's resistance. A wider XMZ buys phase
+  margin at the cost of settling with 200 gates, because the loop's
+  unity-gain frequency there scales with XMZ's resistance: at 0.4 um the
+  schematic gives 70.3 degrees but 184.5 ns at ss, at 0.5 um 206.9 ns.
+- Settling with 200 unit gates takes 195.55 ns at ss on the extracted cell,
+  4.45 ns under the limit.
+- The awake gate keeps 219 mV at tt while 20 gates wake. These figures do
   not need the slower footer drive that the plan's Replica bias section
   allows.
 
-The runs use the schematic, not the extracted netlist, and no mismatch. A
-random offset of the VRFN amplifier moves the tail current by 0.2 % of IREF
+The runs use no mismatch. A
+random offset of the VRFN amplifier moves the tail current by 0.26 % of IREF
 for each millivolt, and one of the VRFP amplifier moves the swing by 1.2 to
 1.5 mV for each millivolt (its own error plus XMRS's load on REF). At ff,
 which no swing row covers, the regulated swing is 290 mV against 312 mV of
@@ -298,30 +317,37 @@ point, and with a peak gain of 26 its input sits 13.5 mV off.
 Layout
 ------
 
-The cell is not drawn yet. The generator can draw everything it holds: the
-rppd resistor in the PMOS band with its body on VDD, the two MOS capacitors as
-long-gate devices, the 44 devices in one row in the order that
-benches/bias/hints.toml gives, and wires on Metal3. The placement is 173.28 um
-long (361 sites, 655 um2, 90 times sg13g2_buf_1), with 0.69 um between
-unshared blocks. The NMOS row sets the length, and the two capacitors take 79
-and 94 um of it.
+The cell is 182.88 um long (381 sites), 691.3 um2, about 95 times the area of
+sg13g2_buf_1. The NMOS row sets the length, and the two MOS capacitors take
+79 um (XMCN) and 94 um (XMCP) of it. cells/mcml_bias/hints.toml gives the
+floorplan:
 
-The router does not finish. With Metal1 and Metal2 alone the seeds of its 30
-nets keep 150 to 600 elements contested. With Metal3, Metal2 combs on NAMP,
-SLEEP_N, PC, VRFP, QTAIL and RTAIL and the repair of plan change R7, the groups
-ROUT and VRFP#3 lift each other in turn near the replica and the VRFP
-amplifier. VRFP#3 is the gate pad of the replica load XMRL, which sits under
-XMRL's own ROUT strip. The build with the committed floorplan ends after
-10 min 26 s on one core with "group VRFP#3: no route after 20 rip-ups". Wider
-gaps (1.17 um) and XMRS placed before XMRL end the same way at other groups
-(REF, SLEEP_N or ROUT without a proof within the limit).
+==========  ==================================================================
+Hint        Value
+==========  ==================================================================
+order       the devices of each row, each loop's devices side by side
+gap         1.17 um between unshared blocks, which leaves columns for Metal2
+top_layer   Metal3, on the rows from 0.70 to 3.08 um
+combs       Metal2 combs on NAMP and SLEEP_N (2.75 um), PC, VRFP, QTAIL and
+            RTAIL (1.015 um)
+route       a limit of 5 deterministic seconds a model and 15 negotiation
+            rounds
+==========  ==================================================================
 
-The schematic therefore sits in benches/bias/, because ``make`` builds every
-folder under cells/ as a cell. Note for the drawn cell that on a scratch cell
-sign-off's LVS passed an rppd whose body terminal differed between schematic
-and layout, while netgen run directly with the kit's setup failed it, so the
-body's net needs a check of its own. To try the layout yourself, put
-mcml_bias.spice, mcml_bias.v and hints.toml from benches/bias/ into a folder
-CELLS/mcml_bias/ and run::
+The rppd resistor sits in the PMOS band with its body on VDD. Every group
+routes without a lift. IREF, MIRROR, ROUT and SLEEP_N find no route, or no
+proof, in the first corridor and are joined in stages in a corridor of three
+steps (plan change R8). A limit of 20 deterministic seconds gives the same
+GDS byte for byte and takes longer, because SLEEP_N's first model then runs
+to that limit. With a gap of 0.69 um the build failed: ROUT and VRFP#3, the
+replica load's gate pad under its own ROUT strip, lifted each other until the
+cap of 20 lifts.
 
-    python -m fabcml build mcml_bias --cells CELLS --out build/bias_layout
+``signoff run`` passes the cell in drc, abutment, lvs (44 devices and 6 ports
+match), pex (194.1 fF of wiring), lef and original. Sign-off's LVS does not
+compare resistor bodies, and on a scratch cell it passed an rppd whose body
+differed between schematic and layout, while netgen run directly with the
+kit's setup failed it. ``make bodycheck``, which ``make test`` runs before
+the sign-off, therefore compares every kit resistor's ends, size and body in
+``signoff extract``'s netlist with the schematic (fabcml/bodycheck.py). For
+mcml_bias it finds XRREF between REF and VDD with its body on VDD.

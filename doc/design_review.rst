@@ -274,14 +274,17 @@ M4    minor     The amplifiers' tails are in triode (XMAT Vsd 0.125 V against   
                 Vdsat 0.225 V at tt)
 M5    minor     XMZ lets an amplifier offset move the tail current: 5 mV        Open: an offset budget, or a DC-blocked path that keeps 60
                 moves it 1.2 % (tt)                                             degrees
-M6    minor     The VRFN loop has 64.1 / 65.5 degrees at one tail, 4 to 5       Open: about 10 degrees more before layout
-                degrees over the limit before extraction
+M6    minor     The VRFN loop has 64.1 / 65.5 degrees at one tail, 4 to 5       Fixed. The extracted cell gave 57.47 / 58.66 degrees with XMZ
+                degrees over the limit before extraction                        at 0.3 um. XMZ is now 0.35 um wide: 66.6 / 67.8 degrees on
+                                                                                the schematic (make bias) and 62.83 / 63.58 on the extracted
+                                                                                cell (signoff run), at tt / ss
 M7    minor     Entering sleep with 200 tails kicks VRFN to 1.016 V; it takes   Open: wider pull-downs, or a stated minimum sleep time
                 25 ns (tt) to fall under 10 mV
 M8    minor     The VRFP amplifier is a single-stage mirror OTA, not the two-   doc/bias_design.rst now says so; its range at ss ends at
                 stage amplifier the issue names                                 0.150 V, 110 mV under VRFP; a gain stage is open
 M9    minor     The cell is about 175 um wide (about 365 sites), most of it     Open: smaller compensation and boosters with less standing
-                the two MOS capacitors; the boosters burn about 60 uA           current. The placement is 173.28 um (361 sites)
+                the two MOS capacitors; the boosters burn about 60 uA           current. The drawn cell is 182.88 um (381 sites), with 1.17 um
+                                                                                between unshared blocks for the router
 ====  ========  ==============================================================  ==============================================================
 
 Review of the layout changes for mcml_bias

@@ -79,14 +79,16 @@ mcml_bias drives VRFN and VRFP for every cell on its straps. VRFN sets each
 unit tail to three times IREF, and VRFP sets the loads so that a replica half
 gate swings three times IREF times its rppd resistor, 350 mV at tt with a
 10 uA IREF. doc/bias_design.rst describes the circuit and its benches. The
-cell is not drawn yet: its schematic and benches are in benches/bias/, and
-sign-off judges its rows on that schematic.
+layout is 182.88 um long (381 sites) and 3.78 um high, 691.29 um², and abuts
+kit cells and MCML cells like any row cell. Sign-off judges its rows on its
+extracted netlist, and each passes at tt and ss.
 
 ======  =========  ==============================================================
 Pin     Direction  Use
 ======  =========  ==============================================================
-IREF    input      10 uA into the cell, from a current source on VDD
-SLEEP   input      CMOS; 1 opens the IREF switch and pulls VRFN and VRFP to VSS
+IREF    input      10 uA into the cell, from a current source on VDD; Metal1 pad
+SLEEP   input      CMOS; 1 opens the IREF switch and pulls VRFN and VRFP to VSS;
+                   Metal1 pad
 VRFN    bias       gate of every tail, Metal2 strap
 VRFP    bias       gate of every load, Metal2 strap
 VDD     supply     Metal1 rail

@@ -16,7 +16,7 @@ from common import CORNERS, HIGH_DROP, LOW_DROP, RANGE_FIGURES, fig, output_rang
 from connections import MatchError, Role  # noqa: E402
 from fabcml.ngspice import Deck  # noqa: E402
 
-CELL = ROOT / "benches" / "bias" / "mcml_bias.spice"
+CELL = ROOT / "cells" / "mcml_bias" / "mcml_bias.spice"
 GATE = ROOT / "cells" / "mcml_buf_1" / "mcml_buf_1.spice"
 
 RESISTOR_CORNERS = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}

@@ -13,9 +13,9 @@ XMD MIRROR VRFN DFOOT VSS sg13_lv_nmos w=0.64u l=1.3u ng=1
 XMDF DFOOT SLEEP_N VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 
 * diode drain to the reference's tail node
-* About 45 kohm (75 kohm at ss) makes the diode's drain a resistive node, so that VRFN alone holds the
+* About 39 kohm (64 kohm at ss) makes the diode's drain a resistive node, so that VRFN alone holds the
 * loop's dominant pole. An amplifier offset therefore moves the diode current by the offset over it.
-XMZ MIRROR SLEEP_N QTAIL VSS sg13_lv_nmos w=0.3u l=1.5u ng=1
+XMZ MIRROR SLEEP_N QTAIL VSS sg13_lv_nmos w=0.35u l=1.5u ng=1
 
 * start-up follower, off once MIRROR is down at the tail-node level
 * Its drain is SLEEP_N, which is VDD while awake, so that no NMOS strip crosses the row to the VDD rail.

@@ -28,7 +28,7 @@ make
 make test
 ```
 
-`make` creates the Python environment in .venv, builds every cell and its views into build/, and checks every schematic for floating gates. The cells are built in parallel when you give make a job count with -j. `make test` runs pytest, then OpenROAD's pin access on every cell's LEF, and then `signoff run` on every group.
+`make` creates the Python environment in .venv, builds every cell and its views into build/, and checks every schematic for floating gates. The cells are built in parallel when you give make a job count with -j. `make test` runs pytest, then OpenROAD's pin access on every cell's LEF, then the resistor body check, and then `signoff run` on every group.
 
 | Target | Action |
 | --- | --- |
@@ -36,10 +36,11 @@ make test
 | venv | creates .venv and installs the packages that pyproject.toml lists |
 | pytest | runs the tests in tests/ |
 | pinaccess | places every built LEF in a small block next to kit cells and runs OpenROAD's pin_access under the tech LEF's tracks and under the platform's tracks; any pin without an access point (DRT-0073) fails |
+| bodycheck | extracts every cell whose schematic holds a kit resistor with `signoff extract` and compares each resistor's ends, size and body with the schematic, because sign-off's LVS does not compare resistor bodies |
 | signoff | runs `signoff run` on each group, one target per group (signoff-central) |
-| test | all, then pytest, then pinaccess, then signoff |
+| test | all, then pytest, then pinaccess, then bodycheck, then signoff |
 | sizing | reruns the sizing study's benches and writes doc/sizing_tables.rst (not part of test) |
-| bias | runs mcml_bias's benches on its schematic (benches/bias/) with their second figures and writes build/bias/results.rst (not part of test; sign-off runs the same rows through its own bench) |
+| bias | runs mcml_bias's benches on its schematic (benches/bias/) with their second figures and writes build/bias/results.rst (not part of test; sign-off runs the same rows on the extracted cell through its own bench) |
 | bench-route | times the router of each cell on one core (not part of test) |
 | clean | removes build/ |
 
@@ -80,7 +81,8 @@ The plan also names z3-solver, numpy, scipy, liberty-parser and jinja2. PyPI ser
 | Cell | Function | Width (um) | Height (um) | Area (um²) |
 | --- | --- | --- | --- | --- |
 | mcml_buf_1 | Y = A, Y_N = !A | 11.04 | 3.78 | 41.73 |
+| mcml_bias | replica bias: drives VRFN and VRFP from IREF | 182.88 | 3.78 | 691.29 |
 
-mcml_bias, the replica bias, is designed and benched on its schematic (benches/bias/, doc/bias_design.rst) but not drawn yet.
+mcml_bias has no logic. Its benches (benches/bias/, doc/bias_design.rst) stand in for the logic check, and it has no Liberty view yet. Its build takes about 6 to 7 minutes on one core, most of it in the router; the plan's budget of 4 minutes for all cells and views is therefore not met.
 
 For comparison, the kit's sg13g2_buf_1 is 1.92 um wide (7.26 um²), so mcml_buf_1 takes 5.75 times its area. The MCML cell holds eight transistors, two of them long loads and one a 1.3 um tail, and its own sleep inverter and footer. Its input pair is 3.84 um wide in four fingers, the width that the sizing study (doc/sizing.rst) needs for a gain of 1.5. The figures come from `make` (build/lef/mcml_buf_1.lef).
