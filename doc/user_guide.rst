@@ -72,6 +72,13 @@ and 287 mV at the worst stated input levels, and a tail of 29.64 and 28.52 uA
 The layout is 11.04 um wide (23 sites) and 3.78 um high, 41.73 um². The kit's
 sg13g2_buf_1 is 1.92 um wide, 7.26 um². These figures come from ``make``.
 
+Sign-off's logic check runs the extracted cell on MCML levels. It drives A and
+A_N as a complementary pair between VDD - 300 mV and VDD, reads Y and Y_N as 0
+at or below VDD - 200 mV and as 1 at or above VDD - 60 mV, and feeds VRFN and
+VRFP from an awake mcml_bias with a 10 uA IREF. The ``[[cell]] mcml_buf_1``
+entry of signoff/central.toml holds these levels, the legal pairs and the
+fixture.
+
 mcml_bias
 ---------
 
@@ -112,8 +119,11 @@ can drop a Via1 there. The build log names each pad's place. ``make
 pinaccess`` places the LEF of every built cell in a small block between kit
 cells, at seven x offsets and in four orientations, and runs OpenROAD's
 pin_access under the tech LEF's tracks and under the ihp-sg13g2 platform's own
-tracks; any pin without an access point fails it. VRFN and VRFP are reached
-through their straps.
+tracks; any signal pin without an access point fails it. VRFN and VRFP are
+reached through their straps and are left unconnected in that block, because
+the check does not judge them and their access points cost OpenROAD about a
+minute for each placement of mcml_bias. The routed block is where their
+access is judged.
 
 Describing a cell
 -----------------

@@ -35,7 +35,7 @@ make test
 | all | default target, builds every cell into build/gds/ and build/lef/, then runs the floating-gate check on cells/*/*.spice |
 | venv | creates .venv and installs the packages that pyproject.toml lists |
 | pytest | runs the tests in tests/ |
-| pinaccess | places every built LEF in a small block next to kit cells and runs OpenROAD's pin_access under the tech LEF's tracks and under the platform's tracks; any pin without an access point (DRT-0073) fails |
+| pinaccess | places every built LEF in a small block next to kit cells and runs OpenROAD's pin_access under the tech LEF's tracks and under the platform's tracks, both at once; any signal pin without an access point (DRT-0073) fails |
 | bodycheck | extracts every cell whose schematic holds a kit resistor with `signoff extract` and compares each resistor's ends, size and body with the schematic, because sign-off's LVS does not compare resistor bodies |
 | signoff | runs `signoff run` on each group, one target per group (signoff-central) |
 | test | all, then pytest, then pinaccess, then bodycheck, then signoff |
