@@ -14,7 +14,7 @@ GROUPS := central
 # Cells whose schematics hold a kit resistor
 RESISTOR_CELLS := $(patsubst cells/%/,%,$(dir $(shell grep -l -i -E '^x.*[[:space:]](rppd|rhigh|rsil)[[:space:]]' cells/*/*.spice)))
 
-.PHONY: all venv cells netcheck pinaccess bodycheck sizing bias bench-route test pytest signoff $(GROUPS:%=signoff-%) clean
+.PHONY: all venv cells netcheck pinaccess bodycheck sizing bias buf bench-route test pytest signoff $(GROUPS:%=signoff-%) clean
 .DELETE_ON_ERROR:
 
 # Require the kit
@@ -83,6 +83,12 @@ sizing: $(GDS) | $(VENV_STAMP)
 bias: | $(VENV_STAMP)
 	@echo "bias: benches/bias into build/bias"
 	$(PY) benches/bias/run.py
+
+# Run the buffer benches on the extracted buffer and bias
+buf: build/gds/mcml_buf_1.gds build/gds/mcml_bias.gds | $(VENV_STAMP)
+	@echo "buf: extract mcml_buf_1 and mcml_bias, then benches/buf into build/buf"
+	signoff extract signoff/central.toml mcml_buf_1 mcml_bias
+	$(PY) benches/buf/run.py
 
 # Time the router on one core
 bench-route: | $(VENV_STAMP)

@@ -79,6 +79,54 @@ VRFP from an awake mcml_bias with a 10 uA IREF. The ``[[cell]] mcml_buf_1``
 entry of signoff/central.toml holds these levels, the legal pairs and the
 fixture.
 
+The bench of benches/buf/ measures the cell's specification rows on its
+extracted netlist, biased by the extracted mcml_bias with a 10 uA IREF.
+``signoff run`` runs it as ``[[bench]] mcml_buf_1``, and ``make buf`` runs it
+alone and adds a second figure for each row at tt. The figures below are
+those of ``make buf`` and of a scratch ``signoff run --only logic,spec`` on the
+same layouts, which agree to the last digit.
+
+=============  ==========  ==========  ==================  =====================
+Row            tt          ss          Limit               Verdict
+=============  ==========  ==========  ==================  =====================
+swing          287.3 mV    306.8 mV    200 to 400 mV       pass
+gain           1.646       1.685       at least 1.5        pass
+tail           29.80 uA    29.29 uA    25.5 to 34.5 uA     pass
+standby ratio  418,200     -           at least 1000       pass (tt only)
+mismatch       8.84 %      10.91 %     at most 5 %         miss
+ripple         18.43 %     16.75 %     5 %, reported       over
+steering       97.56 %     95.55 %     90 %, reported      met
+toggle rate    0.997 GHz   0.746 GHz   5 GHz, reported     under
+=============  ==========  ==========  ==================  =====================
+
+The swing, gain, tail and steering rows use the worst stated input levels
+(VDD - 60 mV and VDD - 260 mV). Standby, mismatch, toggle rate and ripple
+drive the inputs at VDD and VDD - 300 mV, and the toggle rate and ripple load
+each output with 5 fF. The mismatch row misses because of the input state,
+not the layout: with both outputs held at one level, the output whose pair
+device is on reads about 0.44 fF more (5.05 against 4.60 fF at tt, both low),
+while Y in one state and Y_N in the other agree within 0.01 %.
+
+===============  ===========  ==================================================================  =====
+Figure (tt)      Bench        Second figure                                                       Ratio
+===============  ===========  ==================================================================  =====
+swing            287.3 mV     304.9 mV = 29.80 uA x 10.23 kohm, a load copy's chord at 300 mV    0.942
+gain             1.646        240.4 uS / (129.1 + 17.0) uS, gm over the output conductances       1.000
+tail             29.80 uA     29.76 uA = 3 x IREF (9.920 uA)                                      1.001
+standby ratio    418,200      420,038 from 0.0710 nA, the sum of the sleep path's off currents    1.004
+mismatch         5.49 and     7.77 fF on each output, summed from the extracted netlist           0.741
+                 5.76 fF
+ripple           18.43 %      18.43 %, peak to peak and mean read from the run's supply current   1.000
+steering         97.56 %      97.56 % from the pair currents, 29.07 and 0.728 uA                  1.000
+toggle rate      0.997 GHz    1.623 GHz from tau = 10.23 kohm x (5.23 + 5) fF                     0.614
+===============  ===========  ==================================================================  =====
+
+The mismatch and toggle second figures bound the bench's from above: the
+netlist sum counts every capacitance at its full value, the load's channel
+included, and one output time constant leaves out the rest of the path. Their
+ratios are therefore judged between 0.5 and 1, the others between 0.8 and
+1.25.
+
 mcml_bias
 ---------
 

@@ -41,6 +41,7 @@ make test
 | test | all, then pytest, then pinaccess, then bodycheck, then signoff |
 | sizing | reruns the sizing study's benches and writes doc/sizing_tables.rst (not part of test) |
 | bias | runs mcml_bias's benches on its schematic (benches/bias/) with their second figures and writes build/bias/results.rst (not part of test; sign-off runs the same rows on the extracted cell through its own bench) |
+| buf | extracts mcml_buf_1 and mcml_bias and runs the buffer's benches (benches/buf/) with their second figures at tt (not part of test; sign-off runs the same rows through its own bench) |
 | bench-route | times the router of each cell on one core (not part of test) |
 | clean | removes build/ |
 
