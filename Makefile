@@ -8,13 +8,18 @@ SCHEMATICS := $(wildcard cells/*/*.spice)
 SOURCES := $(wildcard fabcml/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+# Cells with timing arcs, and the corner libraries that hold them
+CHARACTERISED := mcml_buf_1
+LIBS := build/lib/fabcml_tt.lib build/lib/fabcml_ss.lib
 
 GROUPS := central
 
 # Cells whose schematics hold a kit resistor
 RESISTOR_CELLS := $(patsubst cells/%/,%,$(dir $(shell grep -l -i -E '^x.*[[:space:]](rppd|rhigh|rsil)[[:space:]]' cells/*/*.spice)))
 
-.PHONY: all venv cells netcheck pinaccess bodycheck sizing bias buf bench-route test pytest signoff $(GROUPS:%=signoff-%) clean
+.PHONY: all venv cells libs verilog netcheck pinaccess bodycheck sizing bias buf bench-route test pytest signoff $(GROUPS:%=signoff-%) clean
 .DELETE_ON_ERROR:
 
 # Require the kit
@@ -27,7 +32,7 @@ $(error PDK_ROOT is $(PDK_ROOT), but it holds no ihp-sg13g2)
 endif
 endif
 
-all: cells netcheck
+all: cells netcheck libs verilog
 
 # Create the virtual environment
 # The stamp is forced out of date when the environment's python no longer
@@ -54,6 +59,24 @@ cells: $(GDS) $(LEF)
 build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.spice $$(wildcard cells/$$*/*) $(SOURCES) | $(VENV_STAMP)
 	@echo "build: $* into build/"
 	$(PY) -m fabcml build $* --out build
+
+# Characterise the extracted cells, with the extracted mcml_bias as their bias, into both corner libraries
+libs: $(LIBS)
+
+$(LIBS) &: $(CHARACTERISED:%=build/gds/%.gds) $(CHARACTERISED:%=build/lef/%.lef) build/gds/mcml_bias.gds \
+		fabcml/characterise.py fabcml/liberty.py | $(VENV_STAMP)
+	@echo "libs: extract $(CHARACTERISED) and mcml_bias, then characterise into build/lib"
+	signoff extract signoff/central.toml $(CHARACTERISED) mcml_bias
+	$(PY) -m fabcml.characterise $(CHARACTERISED) --out build/lib
+
+# Write each cell's Verilog, with the path delays of the tt library where the cell has arcs
+verilog: $(VERILOG)
+
+$(CHARACTERISED:%=build/verilog/%.v): build/verilog/%.v: cells/$$*/$$*.v build/lib/fabcml_tt.lib fabcml/verilog.py | $(VENV_STAMP)
+	$(PY) -m fabcml.verilog $* --source $< --lib build/lib/fabcml_tt.lib --out $@
+
+$(filter-out $(CHARACTERISED:%=build/verilog/%.v),$(VERILOG)): build/verilog/%.v: cells/$$*/$$*.v fabcml/verilog.py | $(VENV_STAMP)
+	$(PY) -m fabcml.verilog $* --source $< --out $@
 
 # Check the schematics
 netcheck: | $(VENV_STAMP)

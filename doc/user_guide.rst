@@ -157,6 +157,36 @@ other 180 work, and an awake gate then keeps at least 200 mV of swing. Give
 each group of more than 20 unit tails its own SLEEP net, and wake the groups
 one after the other.
 
+Liberty and Verilog
+-------------------
+
+``make`` characterises every cell with timing arcs (today mcml_buf_1) at tt and
+ss and writes lib/fabcml_tt.lib and lib/fabcml_ss.lib into build/lib; the
+committed copies in lib/ must equal the rebuilt ones. The characteriser
+(fabcml/characterise.py) simulates the netlist that ``signoff extract``
+writes, with the extracted mcml_bias on VRFN and VRFP and a 10 uA IREF, in one
+ngspice run for each corner that holds every point of the 5 by 5 tables
+(slews 20 to 400 ps, loads 1 to 20 fF). Every edge starts from the settled
+state, as sign-off's own decks do.
+
+The thresholds are percent of each pin's own range, which is how sign-off
+reads them for a cell with stated levels:
+
+============  ===========================  ==========================
+Threshold     Percent                      Volts at tt
+============  ===========================  ==========================
+delay         50 % of the pin's range      A at VDD - 150 mV, SLEEP at
+                                           0.6 V, Y midway between its
+                                           levels
+slew          20 % and 80 % of the range   A from VDD - 240 mV to
+                                           VDD - 60 mV
+============  ===========================  ==========================
+
+Each output's range is its static low and high level at that corner, which
+the library states in a comment beside each cell (Y from 0.8695 to 1.1997 V at
+tt). build/verilog/CELL.v is the cell's Verilog function with a specify block
+whose path delays are the tt library's at 50 ps and 5 fF (fabcml/verilog.py).
+
 Pin access
 ----------
 

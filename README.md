@@ -32,8 +32,10 @@ make test
 
 | Target | Action |
 | --- | --- |
-| all | default target, builds every cell into build/gds/ and build/lef/, then runs the floating-gate check on cells/*/*.spice |
+| all | default target, builds every cell into build/gds/ and build/lef/, runs the floating-gate check on cells/*/*.spice, characterises the cells with arcs into build/lib/ and writes build/verilog/ |
 | venv | creates .venv and installs the packages that pyproject.toml lists |
+| libs | extracts the characterised cells and mcml_bias with `signoff extract` and writes build/lib/fabcml_tt.lib and fabcml_ss.lib |
+| verilog | writes build/verilog/CELL.v, the cell's function with the tt library's path delays |
 | pytest | runs the tests in tests/ |
 | pinaccess | places every built LEF in a small block next to kit cells and runs OpenROAD's pin_access under the tech LEF's tracks and under the platform's tracks, both at once; any signal pin without an access point (DRT-0073) fails |
 | bodycheck | extracts every cell whose schematic holds a kit resistor with `signoff extract` and compares each resistor's ends, size and body with the schematic, because sign-off's LVS does not compare resistor bodies |
@@ -60,6 +62,7 @@ The configuration of each group is signoff/GROUP.toml. Today the only group is c
 | fabcml/ | the Python package (rule table, placer, router, checker, drawing and views) |
 | cells/ | one folder per cell with its SPICE schematic (CELL.spice) and Verilog function (CELL.v) |
 | lef/ | committed LEF views, equal to the ones that `make` rebuilds |
+| lib/ | committed Liberty files of the tt and ss corners, equal to the ones that `make` rebuilds |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest files, with inputs in tests/cases/, files from elsewhere in tests/fixtures/ and planted faults in tests/faults/ |
 | doc/ | the user guide, the review table (design_review.rst), the plan changes and the review probes |
