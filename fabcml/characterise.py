@@ -150,12 +150,10 @@ def thresholds():
 
 
 def check_thresholds(found):
-    for name in ("input", "output", "slew_lower", "slew_upper"):
-        value = getattr(found, name)
-        if not 0 < value < 100:
-            raise CharacteriseError(f"threshold {name} is {value:.3f} %, outside 0 to 100 %")
-    if found.slew_upper <= found.slew_lower:
-        raise CharacteriseError(f"upper slew threshold {found.slew_upper:.3f} % is not above the lower {found.slew_lower:.3f} %")
+    try:
+        liberty.check_thresholds(found)
+    except liberty.LibertyError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def check_grid(slews, loads):

@@ -55,7 +55,8 @@ def check_thresholds(found):
         if not 0 < value < 100:
             raise LibertyError(f"threshold {name} is {value:.3f} %, outside 0 to 100 %")
     if found.slew_upper <= found.slew_lower:
-        raise LibertyError("the upper slew threshold is not above the lower one")
+        raise LibertyError(f"upper slew threshold {found.slew_upper:.3f} % is not above the lower "
+                           f"{found.slew_lower:.3f} %")
 
 
 def header(name, result, generator):
