@@ -97,6 +97,7 @@ mismatch       8.84 %      10.91 %     at most 5 %         miss
 ripple         18.43 %     16.75 %     5 %, reported       over
 steering       97.56 %     95.55 %     90 %, reported      met
 toggle rate    0.997 GHz   0.746 GHz   5 GHz, reported     under
+Liberty error  0.79 %      0.94 %      at most 5 %         pass
 =============  ==========  ==========  ==================  =====================
 
 The swing, gain, tail and steering rows use the worst stated input levels
@@ -119,13 +120,17 @@ mismatch         5.49 and     7.77 fF on each output, summed from the extracted 
 ripple           18.43 %      18.43 %, peak to peak and mean read from the run's supply current   1.000
 steering         97.56 %      97.56 % from the pair currents, 29.07 and 0.728 uA                  1.000
 toggle rate      0.997 GHz    1.623 GHz from tau = 10.23 kohm x (5.23 + 5) fF                     0.614
+delay            80.29 ps     90.57 ps = 0.69 x 10.23 kohm x (7.77 + 5) fF                        0.886
 ===============  ===========  ==================================================================  =====
 
 The mismatch and toggle second figures bound the bench's from above: the
 netlist sum counts every capacitance at its full value, the load's channel
 included, and one output time constant leaves out the rest of the path. Their
-ratios are therefore judged between 0.5 and 1, the others between 0.8 and
-1.25.
+ratios are therefore judged between 0.5 and 1. The delay's one-pole estimate
+errs both ways and is judged between 0.5 and 1.5, the others between 0.8 and
+1.25. The bench's delay is the mean of the rise and fall from A to Y at
+50 ps and 5 fF, and the Liberty error compares each with lib/fabcml_CORNER.lib
+(64.91 / 95.66 ps against 64.96 / 96.42 ps at tt).
 
 mcml_bias
 ---------

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches" / "buf"))
 import buffer_decks as decks  # noqa: E402
 import buffer_figures as figures  # noqa: E402
 from connections import MatchError  # noqa: E402
+from fabcml import verilog  # noqa: E402
 from fabcml.ngspice import NgspiceError, parse_figures  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "buf"
@@ -37,7 +38,7 @@ runner = load("buf_run", ROOT / "benches" / "buf" / "run.py")
 
 # Case of each deck of a sign-off run, by the start of its name
 DECK_CASES = (("dc_", "dc.out"), ("standby_", "standby.out"), ("capacitance_", "capacitance.out"),
-              ("toggle_", "toggle.out"), ("ripple_", "ripple.out"), ("check_", "check.out"))
+              ("toggle_", "toggle.out"), ("ripple_", "ripple.out"), ("delay_", "delay.out"), ("check_", "check.out"))
 
 
 def log(name, **changes):
@@ -64,7 +65,7 @@ def bench_rows():
     """The limits file's rows of mcml_buf_1 that this bench serves: figure -> (min, max, stretch)."""
     rows = tomllib.loads(LIMITS_FILE.read_text())["spec"]
     return {row["figure"].split(".", 1)[1]: (row.get("min"), row.get("max"), row.get("stretch", False))
-            for row in rows if row["figure"].startswith("mcml_buf_1.") and "liberty" not in row["figure"]}
+            for row in rows if row["figure"].startswith("mcml_buf_1.")}
 
 
 def meets(value, low, high):
@@ -107,6 +108,9 @@ def test_case_values():
     assert values["steering_pct"][0] == pytest.approx(29.0736 / 29.802 * 100, abs=1e-3)
     assert values["ripple_pct"][0] == pytest.approx(5.52342 / 29.9772 * 100, abs=1e-3)
     assert 0.25 < values["toggle_ghz"][0] < 16
+    liberty = figures.liberty_delays_ps("tt")
+    assert values["liberty_error_pct"][0] == pytest.approx(
+        max(abs(64.9131 - liberty["rise"]) / liberty["rise"], abs(95.6627 - liberty["fall"]) / liberty["fall"]) * 100)
 
 
 @pytest.mark.parametrize("case, words", [("garbled.out", "no number"), ("missing.out", "low_v_1 is missing"),
@@ -139,6 +143,71 @@ def test_unjudgeable(make, words):
     with pytest.raises(NgspiceError, match=words) as caught:
         make()
     print(caught.value)
+
+
+# Delay against the Liberty
+
+def without_figure(text, name):
+    kept = [line for line in text.splitlines() if not line.startswith(f"FIG {name} ")]
+    assert len(kept) == len(text.splitlines()) - 1
+    return "\n".join(kept) + "\n"
+
+
+@pytest.mark.parametrize("text, words", [
+    (lambda: without_figure(log("delay.out"), "fall_ps"), "fall_ps is missing"),
+    (lambda: log("delay.out").replace("FIG rise_ps 64.9131", "FIG rise_ps 64.9x31"), "no number"),
+    # a failed meas leaves its figure without a value
+    (lambda: log("delay.out").replace("FIG rise_ps 64.9131", "FIG rise_ps "), "malformed figure"),
+])
+def test_broken_delay(text, words):
+    with pytest.raises(NgspiceError, match=words) as caught:
+        figures.liberty_error_pct(parse_figures(text(), decks.DELAY_FIGURES, "delay_tt"), "tt")
+    print(caught.value)
+
+
+def test_delay_not_positive():
+    with pytest.raises(NgspiceError, match="the fall delay is") as caught:
+        figures.liberty_error_pct(read("delay.out", fall_ps=-3.0), "tt")
+    print(caught.value)
+
+
+def test_missing_liberty(tmp_path):
+    with pytest.raises(NgspiceError, match="fabcml_tt.lib is missing") as caught:
+        figures.run_figures(results(), "tt", tmp_path)
+    print(caught.value)
+
+
+def test_liberty_without_the_arc(tmp_path):
+    text = figures.liberty_file("tt").read_text().replace('related_pin : "A"', 'related_pin : "B"')
+    (tmp_path / "fabcml_tt.lib").write_text(text)
+    with pytest.raises(NgspiceError, match="no arc from A to Y") as caught:
+        figures.run_figures(results(), "tt", tmp_path)
+    print(caught.value)
+
+
+def test_liberty_point():
+    # the Liberty's table point is the deck's slew and load
+    print(f"Liberty at {verilog.SLEW_NS * 1000:g} ps and {verilog.LOAD_PF * 1000:g} fF; deck ramp "
+          f"{decks.ramp_seconds() * 1e12:.2f} ps over the whole range")
+    assert verilog.SLEW_NS * 1e-9 == pytest.approx(decks.DELAY_SLEW)
+    assert verilog.LOAD_PF * 1000 == pytest.approx(decks.LOAD_FF)
+    assert decks.ramp_seconds() == pytest.approx(50e-12 / 0.6)
+
+
+def delays(rise_pct, fall_pct):
+    """A delay case off the Liberty by the given percentages."""
+    liberty = figures.liberty_delays_ps("tt")
+    return read("delay.out", rise_ps=liberty["rise"] * (1 + rise_pct / 100),
+                fall_ps=liberty["fall"] * (1 + fall_pct / 100))
+
+
+@pytest.mark.parametrize("rise, fall", [(3.0, -4.0), (-4.0, 3.0)])
+def test_worst_liberty_error(rise, fall):
+    value, edge, bench, liberty = figures.liberty_error_pct(delays(rise, fall), "tt")
+    print(f"rise {rise:+g} %, fall {fall:+g} %: {value:.4f} % from {edge} ({bench[edge]:.3f} against "
+          f"{liberty[edge]:.3f} ps)")
+    assert value == pytest.approx(4.0)
+    assert edge == ("fall" if abs(fall) > abs(rise) else "rise")
 
 
 # The worst of unequal values, in both orders
@@ -269,6 +338,10 @@ EDGES = [
     ("steering_pct", changed("dc", on_load_ua_1=29.802 * 0.899), False),
     ("toggle_ghz", lambda: {"toggle_tt": toggle_log(reach_for(5.01))}, True),
     ("toggle_ghz", lambda: {"toggle_tt": toggle_log(reach_for(4.99))}, False),
+    ("liberty_error_pct", lambda: {"delay_tt": delays(4.99, 1.0)}, True),
+    ("liberty_error_pct", lambda: {"delay_tt": delays(5.01, 1.0)}, False),
+    ("liberty_error_pct", lambda: {"delay_tt": delays(1.0, -4.99)}, True),
+    ("liberty_error_pct", lambda: {"delay_tt": delays(1.0, -5.01)}, False),
 ]
 
 
@@ -396,7 +469,7 @@ def test_decks_from_the_netlist(tmp_path):
         assert deck.text.count(".include ") == 1
         assert "XBIAS iref bsleep vrfn vrfp vdd 0 mcml_bias" in deck.text
     assert [deck.name for deck in every] == ["dc_tt", "standby_tt", "capacitance_tt", "toggle_tt", "ripple_tt",
-                                             "check_tt"]
+                                             "delay_tt", "check_tt"]
 
 
 # A whole run, with the cases standing in for ngspice
@@ -437,7 +510,7 @@ def test_signoff_run(tmp_path, monkeypatch, capsys):
     print(err + out)
     assert code == 0
     assert [line.split(" = ")[0] for line in out.splitlines()] == list(figures.LIMITS)
-    assert len(ran) == 5
+    assert len(ran) == 6
     assert (tmp_path / "run" / "figures.txt").is_file()
 
 
@@ -447,6 +520,7 @@ def test_signoff_run(tmp_path, monkeypatch, capsys):
     ("dc_tt", "failed.out", "failed"),
     ("toggle_tt", "", "log is empty"),
     ("ripple_tt", "FIG mean_ua 29.9\n", "peak_to_peak_ua is missing"),
+    ("delay_tt", "FIG y_low_v 0.87\nFIG y_high_v 1.2\nFIG rise_ps 64.9\n", "fall_ps is missing"),
 ])
 def test_signoff_broken_output(tmp_path, monkeypatch, capsys, deck, case, words):
     fake_ngspice(monkeypatch, {deck: case or "\n"})
@@ -468,6 +542,7 @@ def without_bias(tmp_path):
     (lambda variables, tmp_path: variables.update(SIGNOFF_NETLIST=str(without_bias(tmp_path))),
      "must list mcml_buf_1 and mcml_bias"),
     (lambda variables, tmp_path: variables.update(SIGNOFF_NETLIST=str(tmp_path / "none.spice")), "none.spice"),
+    (lambda variables, tmp_path: variables.update(SIGNOFF_CORNER="ff"), "fabcml_ff.lib is missing"),
 ])
 def test_signoff_bad_setting(tmp_path, monkeypatch, capsys, change, words):
     fake_ngspice(monkeypatch)
@@ -523,3 +598,60 @@ def test_runner_catches_a_halved_swing(tmp_path):
                  if check[0] == "swing_mv")
     print(f"{swing[1]}; {swing[2]}; ratio {swing[3]:.3f}")
     assert not swing[4][0] <= swing[3] <= swing[4][1]
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_runner_catches_a_delay_off_by_2(tmp_path, factor):
+    found = check_results(tmp_path)
+    found["delay_tt"] = read("delay.out", rise_ps=factor * 64.9131, fall_ps=factor * 95.6627)
+    delay = next(check for check in runner.second_figures(found, snapshot_cells(), "tt", tmp_path)
+                 if check[0] == "liberty_error_pct")
+    print(f"{delay[1]}; {delay[2]}; ratio {delay[3]:.3f}")
+    assert not delay[4][0] <= delay[3] <= delay[4][1]
+
+
+# The library's leakage against the bench, which stands in for sign-off's leakage items
+
+LEAKAGE_TOLERANCE = 0.05
+
+
+def library_leakage_nw(path, cell="mcml_buf_1"):
+    """The library's leakage_power values by their when, in nW."""
+    text = path.read_text()
+    assert 'leakage_power_unit : "1nW";' in text, f"{path} does not give leakage in nW"
+    body = text[text.index(f"cell ({cell})"):]
+    found = dict(re.findall(r'leakage_power \(\) \{\s*when : "([^"]+)";\s*value : ([-\d.eE+]+);', body))
+    assert set(found) == {"SLEEP", "!SLEEP"}, f"{path}: leakage states {sorted(found)}"
+    return {when: float(value) for when, value in found.items()}
+
+
+def leakage_errors(library, tail_ua, asleep_na, vdd):
+    """Relative differences of the library's awake and asleep leakage from VDD times the bench's currents."""
+    return {"!SLEEP": abs(library["!SLEEP"] / (vdd * tail_ua * 1000) - 1),
+            "SLEEP": abs(library["SLEEP"] / (vdd * asleep_na) - 1)}
+
+
+def test_library_leakage_matches_the_bench():
+    print("lib/fabcml_tt.lib's leakage against 1.2 V times the bench's tail and standby currents at tt")
+    library = library_leakage_nw(ROOT / "lib" / "fabcml_tt.lib")
+    tail, _ = figures.tail_ua(read("dc.out"))
+    asleep = max(read("standby.out")[name] for name in decks.STANDBY_FIGURES)
+    errors = leakage_errors(library, tail, asleep, 1.2)
+    print(f"  library {library} nW; bench tail {tail:.3f} uA, asleep {asleep:.4g} nA; errors {errors}")
+    assert all(error <= LEAKAGE_TOLERANCE for error in errors.values())
+
+
+@pytest.mark.parametrize("scale, passes", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_leakage_check_limit(scale, passes):
+    print(f"an awake leakage {scale} times VDD times the tail")
+    errors = leakage_errors({"!SLEEP": 1.2 * 30 * 1000 * scale, "SLEEP": 0.12}, 30, 0.1, 1.2)
+    assert (errors["!SLEEP"] <= LEAKAGE_TOLERANCE) == passes
+
+
+def test_library_without_leakage_state_fails(tmp_path):
+    print("a library that lacks the asleep leakage cannot stand in")
+    text = (ROOT / "lib" / "fabcml_tt.lib").read_text().replace('when : "SLEEP";', 'when : "A";', 1)
+    path = tmp_path / "broken.lib"
+    path.write_text(text)
+    with pytest.raises(AssertionError):
+        library_leakage_nw(path)

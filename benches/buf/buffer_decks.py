@@ -57,6 +57,15 @@ RIPPLE_WINDOW = (4e-9, 8e-9)
 RIPPLE_STEP = 0.5e-12
 WAVEFORM = "supply.txt"
 
+# Delay deck: a straight ramp of 50 ps between 20 and 80 % of the input range, the Liberty table's own slew
+# and thresholds, each edge from the settled state before it
+DELAY_SLEW = 50e-12
+SLEW_SHARE = (0.2, 0.8)
+DELAY_SHARE = 0.5
+DELAY_START = 0.1e-9
+DELAY_END = 1.5e-9
+DELAY_STEP = 1e-12
+
 # Devices of the gate, found by their connections
 ROLES = {
     "load_y": Role("load of Y", "sg13_lv_pmos", "VRFP", ("Y", "VDD"), "VDD"),
@@ -425,10 +434,64 @@ wrdata {WAVEFORM} supply
                 [cells.bias, cells.gate], lines, control, RIPPLE_FIGURES, transient=True)
 
 
+# Delay from A to Y
+
+DELAY_FIGURES = ("y_low_v", "y_high_v", "rise_ps", "fall_ps")
+
+
+def ramp_seconds():
+    """How long the straight ramp over the whole input range takes."""
+    return DELAY_SLEW / (SLEW_SHARE[1] - SLEW_SHARE[0])
+
+
+def edge_points(start, end, ramp):
+    return f"0 {start:g} {DELAY_START:g} {start:g} {DELAY_START + ramp:g} {end:g} 1 {end:g}"
+
+
+def delay_deck(corner, cells):
+    """The gate with 5 fF on each output, its pair driven across the stated levels by one ramp each way, and
+    Y's static levels that set its threshold."""
+    high, low = corner.vdd, corner.vdd - STATED_DROP
+    ramp = ramp_seconds()
+    middle = low + DELAY_SHARE * STATED_DROP
+    lines = bias_lines(cells, corner.vdd) + [
+        "",
+        f"* gate awake, {LOAD_FF:g} fF on each output, the pair between VDD and VDD - {STATED_DROP * 1000:g} mV",
+        f"VDDC vddc 0 dc {corner.vdd:g}",
+        "VSL sleep 0 dc 0",
+        f"VA a 0 pwl({edge_points(low, low, ramp)})",
+        f"VAN an 0 pwl({edge_points(high, high, ramp)})",
+        f"CY y 0 {LOAD_FF:g}f",
+        f"CYN yn 0 {LOAD_FF:g}f",
+        instance("XDUT", cells.gate, GATE_NAME, gate_nodes()),
+    ]
+
+    # In state 1 (A high) Y is at its high level.
+    control = ""
+    for name, state, a_level, an_level in (("y_low_v", "0", low, high), ("y_high_v", "1", high, low)):
+        control += (f"\n* hold state {state}\n"
+                    f"alter @VA[pwl] = [ {edge_points(a_level, a_level, ramp)} ]\n"
+                    f"alter @VAN[pwl] = [ {edge_points(an_level, an_level, ramp)} ]\n"
+                    "op\n" + fig(name, "v(y)") + f'set {name} = "$&{name}"\ndestroy all\n')
+    control += (f"\n* set Y's threshold at {DELAY_SHARE * 100:g} % of its static range\n"
+                f"let threshold = $y_low_v + {DELAY_SHARE:g} * ($y_high_v - $y_low_v)\n"
+                'set threshold = "$&threshold"\n')
+    for name, start, end, word in (("rise_ps", low, high, "rise"), ("fall_ps", high, low, "fall")):
+        control += (f"\n* ramp A from {start:g} to {end:g} V, A_N the other way\n"
+                    f"alter @VA[pwl] = [ {edge_points(start, end, ramp)} ]\n"
+                    f"alter @VAN[pwl] = [ {edge_points(end, start, ramp)} ]\n"
+                    f"tran {DELAY_STEP:g} {DELAY_END:g} 0 {DELAY_STEP:g}\n"
+                    f"meas tran delay_{word} trig v(a) val={middle:g} td={DELAY_START:g} {word}=1 "
+                    f"targ v(y) val=$threshold td={DELAY_START:g} {word}=1\n"
+                    + fig(name, f"delay_{word}*1e12") + "destroy all\n")
+    return deck(f"delay_{corner.name}", f"{GATE_NAME} delay from A to Y {corner.name}", corner,
+                [cells.bias, cells.gate], lines, control, DELAY_FIGURES, transient=True)
+
+
 def bench_decks(corner, cells):
     """The decks of one corner's rows."""
     return [dc_deck(corner, cells), standby_deck(corner, cells), capacitance_deck(corner, cells),
-            toggle_deck(corner, cells), ripple_deck(corner, cells)]
+            toggle_deck(corner, cells), ripple_deck(corner, cells), delay_deck(corner, cells)]
 
 
 # Decks of the second figures

@@ -6,6 +6,7 @@ from pathlib import Path
 import buffer_decks as decks
 import figures as bias_figures
 from fabcml.ngspice import NgspiceError, check_range, worst
+from fabcml.verilog import VerilogError, read_delays
 
 need = bias_figures.need
 get = bias_figures.get
@@ -17,20 +18,29 @@ LIMITS = {
     "tail_ua": (25.5, 34.5),
     "standby_ratio": (1000.0, None),
     "mismatch_pct": (None, 5.0),
+    "liberty_error_pct": (None, 5.0),
     "ripple_pct": (None, 5.0),
     "steering_pct": (90.0, None),
     "toggle_ghz": (5.0, None),
 }
 UNITS = {"swing_mv": "mV", "gain": "", "tail_ua": "uA", "standby_ratio": "", "mismatch_pct": "%",
-         "ripple_pct": "%", "steering_pct": "%", "toggle_ghz": "GHz"}
+         "liberty_error_pct": "%", "ripple_pct": "%", "steering_pct": "%", "toggle_ghz": "GHz"}
 CORNERS = {"standby_ratio": ("tt",)}
 STRETCH = ("ripple_pct", "steering_pct", "toggle_ghz")
+
+# Committed Liberty of each corner, and the arc that the delay deck times
+LIBRARY = decks.ROOT / "lib"
+ARC = ("A", "Y")
 
 # Second figures: the band that a ratio of bench figure to second figure must fall in
 CHECK_BAND = (0.8, 1.25)
 # The netlist's capacitance sum takes every term at its largest, and the time constant leaves out the pair's
 # switching and its coupling from input to output, so each bounds the bench's figure from one side
 BOUND_BAND = (0.5, 1.0)
+# The delay's one-pole estimate errs both ways: the netlist sum overstates the capacitance, while the pole leaves
+# out the input ramp and the pair's switching. The band allows that, and a delay off by a factor of 2 from a
+# ratio near 0.9 still falls outside it.
+DELAY_BAND = (0.5, 1.5)
 
 # Kit's lv MOS models, typical (sg13g2_moslv_parm.lib): junction capacitance per bottom area (fF/um2),
 # STI edge and gate edge (fF/um), gate oxide capacitance (fF/um2) and overlap length (um)
@@ -159,7 +169,43 @@ def toggle_ghz(toggle, where="toggle"):
                        f"{found[-1][0]:g} GHz, the fastest wave of the search")
 
 
-def run_figures(results, corner):
+def liberty_file(corner, library=LIBRARY):
+    return Path(library) / f"fabcml_{corner}.lib"
+
+
+def bench_delays_ps(delay, where="delay"):
+    """The deck's A to Y rise and fall delays."""
+    rise, fall = need(delay, ("rise_ps", "fall_ps"), where)
+    return {"rise": positive(rise, "the rise delay", where), "fall": positive(fall, "the fall delay", where)}
+
+
+def liberty_delays_ps(corner, library=LIBRARY):
+    """The Liberty's A to Y rise and fall delays at the deck's slew and load."""
+    path = liberty_file(corner, library)
+    if not path.is_file():
+        raise NgspiceError(f"{path} is missing, so the delay has no Liberty value to be held against")
+    try:
+        delays = read_delays(path, decks.GATE_NAME)
+    except VerilogError as error:
+        raise NgspiceError(str(error)) from None
+    if ARC not in delays:
+        raise NgspiceError(f"{path}: {decks.GATE_NAME} has no arc from {ARC[0]} to {ARC[1]}")
+    rise, fall = delays[ARC]
+    return {"rise": positive(rise * 1000, "the Liberty rise delay", path),
+            "fall": positive(fall * 1000, "the Liberty fall delay", path)}
+
+
+def liberty_error_pct(delay, corner, library=LIBRARY, where="delay"):
+    """The larger of the rise and fall delays' differences from the Liberty, in percent of the Liberty value,
+    its edge, and both delays of each edge."""
+    bench = bench_delays_ps(delay, where)
+    liberty = liberty_delays_ps(corner, library)
+    errors = {edge: abs(bench[edge] - liberty[edge]) / liberty[edge] * 100 for edge in bench}
+    edge, value = worst(errors, "max")
+    return value, edge, bench, liberty
+
+
+def run_figures(results, corner, library=LIBRARY):
     """(figure, value, deck and point) of each row, in the order of the rows."""
     dc_name, standby_name, capacitance_name = f"dc_{corner}", f"standby_{corner}", f"capacitance_{corner}"
     dc = get(results, dc_name)
@@ -168,11 +214,15 @@ def run_figures(results, corner):
     ratio, standby_state = standby_ratio(dc, get(results, standby_name), standby_name)
     mismatch, mismatch_point = mismatch_pct(get(results, capacitance_name), capacitance_name)
     steering, steering_state = steering_pct(dc, dc_name)
+    delay_name = f"delay_{corner}"
+    error, edge, bench, liberty = liberty_error_pct(get(results, delay_name), corner, library, delay_name)
     found = [("swing_mv", swing, f"{dc_name}, state {swing_state}"),
              ("gain", gain(dc, dc_name), dc_name),
              ("tail_ua", tail, f"{dc_name}, state {tail_state}"),
              ("standby_ratio", ratio, f"{dc_name}, {standby_name} state {standby_state}"),
              ("mismatch_pct", mismatch, f"{capacitance_name}, {mismatch_point}"),
+             ("liberty_error_pct", error, f"{delay_name}, A to Y {edge}: {bench[edge]:.2f} ps against "
+              f"{liberty[edge]:.2f} ps in {liberty_file(corner, library).name}"),
              ("ripple_pct", ripple_pct(get(results, f"ripple_{corner}"), f"ripple_{corner}"), f"ripple_{corner}"),
              ("steering_pct", steering, f"{dc_name}, state {steering_state}"),
              ("toggle_ghz", toggle_ghz(get(results, f"toggle_{corner}"), f"toggle_{corner}"), f"toggle_{corner}")]
@@ -266,6 +316,12 @@ def netlist_capacitance_ff(text, net):
             channel += OXIDE[model] * mos.width_um * (mos.length_um - 2 * OVERLAP_UM[model]) / 2
     parts = {"wiring": wiring * 1e15, "junctions": junction, "overlaps": overlap, "load channel": channel}
     return sum(parts.values()), parts
+
+
+def delay_from_time_constant_ps(resistance_ohm, capacitance_ff):
+    """The time a first-order output takes to cover half its swing after a step: ln 2 tau, with the load."""
+    tau = resistance_ohm * (capacitance_ff + decks.LOAD_FF) * 1e-15
+    return math.log(2) * positive(tau, "the time constant", "delay") * 1e12
 
 
 def toggle_from_time_constant_ghz(resistance_ohm, capacitance_ff):

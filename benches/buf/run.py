@@ -82,6 +82,15 @@ def second_figures(results, cells, corner, folder):
                   f"{abs(sums[0][0] - sums[1][0]) / max(sums[0][0], sums[1][0]) * 100:.2f} % ({parts} fF)",
                   max(simulated) / max(sums[0][0], sums[1][0]), figures.BOUND_BAND))
 
+    # delay against ln 2 times the output time constant
+    bench = figures.bench_delays_ps(results[f"delay_{corner}"])
+    delay = (bench["rise"] + bench["fall"]) / 2
+    hand = figures.delay_from_time_constant_ps(resistance, sums[0][0])
+    found.append(("liberty_error_pct", f"delay {delay:.2f} ps, the mean of A to Y rise {bench['rise']:.2f} ps and "
+                  f"fall {bench['fall']:.2f} ps", f"{hand:.2f} ps = 0.69 x {resistance / 1000:.2f} kohm x "
+                  f"({sums[0][0]:.2f} + {decks.LOAD_FF:g}) fF, Y's netlist sum and the load", delay / hand,
+                  figures.DELAY_BAND))
+
     # ripple against the waveform
     ripple_pct = figures.ripple_pct(ripple)
     mean, peak_to_peak = figures.ripple_from_waveform(folder / f"ripple_{corner}" / decks.WAVEFORM)

@@ -11,6 +11,7 @@ values of these logs to reach each limit.
 | capacitance.out | each output's capacitance with both outputs held low, then high, in both input states |
 | toggle.out | static swing, then the output's peaks under square waves from 0.25 to 16 GHz |
 | ripple.out | supply current of the third of four gates in a chain driven at 1 GHz |
+| delay.out | A to Y rise and fall delay with a 50 ps ramp (20 to 80 %) on the pair and 5 fF on each output, after Y's static levels, from a `make buf` run of the delay deck at tt in a scratch copy |
 | check.out | the second figures' deck of `benches/buf/run.py`: gm and output conductances at the switching point, IREF, the pair's currents in state 1 and a load copy's current at a 300 mV drop |
 | garbled.out | dc.out with the value of low_v_1 garbled |
 | missing.out | dc.out without low_v_1 |
