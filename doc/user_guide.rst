@@ -192,10 +192,10 @@ the library states in a comment beside each cell (Y from 0.8695 to 1.1997 V at
 tt). build/verilog/CELL.v is the cell's Verilog function with a specify block
 whose path delays are the tt library's at 50 ps and 5 fF (fabcml/verilog.py).
 
-In CI under ``taskset -c 0,1`` the two corner runs of mcml_buf_1 took 290 s
-side by side, and the whole build stage took 855 s, of which the bias's
-router takes about 8 minutes. Thirteen cells at that rate would take about
-63 minutes against the plan's 15 for characterisation, and the bias alone
+In the CI run of commit d217d50 under ``taskset -c 0,1`` the two corner runs
+of mcml_buf_1 took 189 s side by side, and the whole build stage took 576 s,
+most of it the bias's router. Thirteen cells at that rate would take about
+41 minutes against the plan's 15 for characterisation, and the bias alone
 breaks the plan's 4 minutes for cells and views. Each corner run now holds
 150 transients, one for each of six edges at each of the 25 points, because
 every edge starts from the settled state. To meet the budget, the five loads
