@@ -22,6 +22,10 @@ CASES = ROOT / "tests" / "cases" / "buf"
 CELLS = CASES / "cells.spice"
 SCHEMATIC = CASES / "schematic.spice"
 LIMITS_FILE = ROOT / "signoff" / "central.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
+
+# Rows of mcml_buf_1 that this bench does not serve yet, each with the pending row that keeps it open
+UNSERVED = {"path_error_pct": "central:spec:mcml_buf_1.paths"}
 
 
 def load(name, path):
@@ -91,8 +95,14 @@ def test_rows_and_limits():
         figure, value = line.split(" = ")
         print(f"{line} from {source}: {'meets' if meets(float(value), *rows[figure][:2]) else 'misses'}")
     assert [line.split(" = ")[0] for line in lines] == list(figures.LIMITS)
-    assert set(figures.LIMITS) == set(rows)
+    assert set(figures.LIMITS) == set(rows) - set(UNSERVED)
+    pending = {line.split()[0] for line in PENDING.read_text().splitlines() if line.strip()}
+    for figure, key in UNSERVED.items():
+        print(f"{figure}: not served, open as {key}")
+        assert figure in rows and key in pending
     for figure, (low, high, stretch) in rows.items():
+        if figure in UNSERVED:
+            continue
         assert figures.LIMITS[figure] == (low, high)
         assert (figure in figures.STRETCH) == stretch
     for line, (_, value, _) in zip(lines, found):
