@@ -35,15 +35,15 @@ def results(loop_vrfn=None, loop_vrfp=None, start=None):
         "range_tt": read("range.out"),
         "loop_vrfn_tt_1": loop_vrfn or read("loop_vrfn.out"),
         "loop_vrfp_tt_1": loop_vrfp or read("loop_vrfp.out"),
-        "start_zero_tt_1": start or read("start.out"),
-        "start_wake_tt_1": read("start.out"),
+        "start_zero_stated_tt_1": start or read("start.out"),
+        "start_wake_stated_tt_1": read("start.out"),
         "wake_group_tt": read("wake.out"),
         "standby_tt": read("standby.out"),
     }
 
 
 def evaluate(found):
-    return figures.evaluate(found, ("tt",), ("tt",), (1,), ("zero", "wake"), ("vrfn", "vrfp"))
+    return figures.evaluate(found, ("tt",), ("tt",), (1,), ("zero", "wake"), ("stated",), ("vrfn", "vrfp"))
 
 
 def test_good_set():
@@ -123,11 +123,11 @@ def test_worst_phase_margin(first, second):
 @pytest.mark.parametrize("zero, wake", [(150.0, 120.0), (120.0, 150.0)])
 def test_worst_settling(zero, wake):
     found = results(start=read("start.out", swing_settle_ns=zero, tail_settle_ns=1.0))
-    found["start_wake_tt_1"] = read("start.out", swing_settle_ns=wake, tail_settle_ns=1.0)
+    found["start_wake_stated_tt_1"] = read("start.out", swing_settle_ns=wake, tail_settle_ns=1.0)
     row = next(row for row in evaluate(found) if row.figure == "settle_ns")
     print(f"zero {zero:g} ns, wake {wake:g} ns: {row.value:g} from {row.source}")
     assert row.value == 150.0
-    assert row.source == ("start_zero_tt_1" if zero > wake else "start_wake_tt_1")
+    assert row.source == ("start_zero_stated_tt_1" if zero > wake else "start_wake_stated_tt_1")
 
 
 @pytest.mark.parametrize("make, words", [
@@ -189,10 +189,11 @@ def plain_results():
 
 def load_results(count=1):
     """Deck figures of a run with load_cells = count, at tt."""
-    found = {f"dc_tt_{count}": read("dc.out"), f"loop_vrfn_tt_{count}": read("loop_vrfn.out"),
-             f"loop_vrfp_tt_{count}": read("loop_vrfp.out")}
-    for case in decks.STARTS:
-        found[f"start_{case}_tt_{count}"] = read("start.out")
+    found = {f"loop_vrfn_tt_{count}": read("loop_vrfn.out"), f"loop_vrfp_tt_{count}": read("loop_vrfp.out")}
+    for levels in decks.LEVELS:
+        found[figures.dc_name("tt", count, levels)] = read("dc.out")
+        for case in decks.STARTS:
+            found[figures.start_name(case, levels, "tt", count)] = read("start.out")
     return found
 
 
@@ -237,8 +238,11 @@ SIGNOFF_EDGES = [
     ("phase_margin_deg", lambda: dict(load_results(), loop_vrfp_tt_1=read("loop_vrfp.out", phase_deg=-119.9)), True),
     ("phase_margin_deg", lambda: dict(load_results(), loop_vrfp_tt_1=read("loop_vrfp.out", phase_deg=-120.1)),
      False),
-    ("settle_ns", lambda: dict(load_results(), start_vrfp_high_tt_1=read("start.out", swing_settle_ns=199.9)), True),
-    ("settle_ns", lambda: dict(load_results(), start_vrfp_high_tt_1=read("start.out", swing_settle_ns=200.1)),
+    ("settle_ns", lambda: dict(load_results(), start_vrfp_high_stated_tt_1=read("start.out", swing_settle_ns=199.9)),
+     True),
+    ("settle_ns", lambda: dict(load_results(), start_vrfp_high_stated_tt_1=read("start.out", swing_settle_ns=200.1)),
+     False),
+    ("settle_ns", lambda: dict(load_results(), start_wake_driven_tt_1=read("start.out", tail_settle_ns=200.1)),
      False),
 ]
 
@@ -285,14 +289,31 @@ def test_signoff_worst_phase_margin(vrfn, vrfp):
 
 
 @pytest.mark.parametrize("times", [(150.0, 120.0, 90.0), (90.0, 120.0, 150.0), (120.0, 150.0, 90.0)])
-def test_signoff_worst_settling(times):
+@pytest.mark.parametrize("levels", ["stated", "driven"])
+def test_signoff_worst_settling(times, levels):
+    # the slowest start at one level, the same starts 10 ns quicker at the other
     results = load_results()
-    for case, time in zip(decks.STARTS, times):
-        results[f"start_{case}_tt_1"] = read("start.out", swing_settle_ns=time, tail_settle_ns=1.0)
+    for level in decks.LEVELS:
+        for case, time in zip(decks.STARTS, times):
+            results[figures.start_name(case, level, "tt", 1)] = read(
+                "start.out", swing_settle_ns=time if level == levels else time - 10.0, tail_settle_ns=1.0)
     value, source = printed(signoff_bench.run_figures(results, "tt", 1))["settle_ns"]
-    print(f"{dict(zip(decks.STARTS, times))}: {value:g} from {source}")
+    print(f"{levels} {dict(zip(decks.STARTS, times))}: {value:g} from {source}")
     assert value == 150.0
-    assert source == f"start_{decks.STARTS[times.index(150.0)]}_tt_1"
+    assert source == figures.start_name(decks.STARTS[times.index(150.0)], levels, "tt", 1)
+
+
+def test_signoff_settling_needs_each_level():
+    # a start at the driven levels judged against the stated levels' operating point fails
+    results = load_results()
+    results[figures.dc_name("tt", 1, "driven")] = read("dc.out", swing_mv=310.0)
+    with pytest.raises(NgspiceError, match="away from the operating point") as caught:
+        signoff_bench.run_figures(results, "tt", 1)
+    print(caught.value)
+    del results[figures.dc_name("tt", 1, "driven")]
+    with pytest.raises(NgspiceError, match="dc_driven_tt_1 has no results") as caught:
+        signoff_bench.run_figures(results, "tt", 1)
+    print(caught.value)
 
 
 # A whole run, with the cases standing in for ngspice
@@ -330,7 +351,7 @@ def fake_ngspice(monkeypatch, replaced=None):
     return ran
 
 
-@pytest.mark.parametrize("load_cells", [None, 1, 200])
+@pytest.mark.parametrize("load_cells", [None, 1, 200, "200.0"])
 def test_signoff_run(tmp_path, monkeypatch, capsys, load_cells):
     ran = fake_ngspice(monkeypatch, {"dc_tt_200": "dc.out"})
     code = signoff_bench.main(environment(tmp_path, load_cells))
@@ -347,7 +368,8 @@ def test_signoff_run(tmp_path, monkeypatch, capsys, load_cells):
 @pytest.mark.parametrize("load_cells, deck, case, words", [
     (None, "dc_tt_1", "garbled.out", "no number"),
     (None, "dc_tt_200", "missing.out", "rout_v is missing"),
-    (1, "start_zero_tt_1", "failed.out", "failed"),
+    (1, "start_zero_stated_tt_1", "failed.out", "failed"),
+    (200, "start_wake_driven_tt_200", "failed.out", "failed"),
     (1, "loop_vrfp_tt_1", "", "log is empty"),
 ])
 def test_signoff_broken_output(tmp_path, monkeypatch, capsys, load_cells, deck, case, words):
@@ -369,6 +391,8 @@ def without_gate(tmp_path):
 @pytest.mark.parametrize("change, words", [
     (lambda variables, tmp_path: variables.pop("SIGNOFF_NETLIST"), "SIGNOFF_NETLIST not set"),
     (lambda variables, tmp_path: variables.update(SIGNOFF_LOAD_CELLS="two"), "not a count"),
+    (lambda variables, tmp_path: variables.update(SIGNOFF_LOAD_CELLS="200.5"), "not a count"),
+    (lambda variables, tmp_path: variables.update(SIGNOFF_LOAD_CELLS="0"), "not a count"),
     (lambda variables, tmp_path: variables.update(SIGNOFF_VDD="high"), "no number"),
     (lambda variables, tmp_path: variables.update(SIGNOFF_NETLIST=str(without_gate(tmp_path))),
      "must list mcml_buf_1"),
@@ -508,21 +532,32 @@ def test_reference_resistor(path):
         print(caught.value)
 
 
-def test_scaled_extracted_gate():
-    gate = decks.subckt_text(EXTRACTED, "mcml_buf_1")
-    text = decks.scaled(gate, "mcml_buf_1", "mcml_buf_1_x199", 199)
-    first = dict(token.split("=") for token in text.splitlines()[1].split() if "=" in token)
-    print(text.splitlines()[1])
-    assert first["w"] == "191.0400u" and first["ng"] == "199"
-    assert float(first["ad"]) == pytest.approx(0.1824e-12 * 199)
-    assert float(first["pd"]) == pytest.approx(1.34e-6 * 199)
-    capacitor = next(line for line in text.splitlines() if line.startswith("Cw0 "))
-    assert float(capacitor.split()[3]) == pytest.approx(2.019e-17 * 199)
-    for bad, words in ((gate.replace("pre_layout=0", "pre_layout=0 m=2", 1), "multiplier"),
-                       (gate.replace(".ends", "R1 Y Y_N 1k\n.ends"), "only MOS and capacitors")):
-        with pytest.raises(MatchError, match=words) as caught:
-            decks.scaled(bad, "mcml_buf_1", "mcml_buf_1_x2", 2)
-        print(caught.value)
+@pytest.mark.parametrize("count, waking, lines", [
+    (1, 0, []),
+    (200, 0, ["XLOAD a an sleep vrfn vrfp ly lyn vddl 0 mcml_buf_1 m=199"]),
+    (200, 20, ["XLOAD a an sleep vrfn vrfp ly lyn vddl 0 mcml_buf_1 m=179",
+               "XWAKE a an sleepg vrfn vrfp wy wyn vddl 0 mcml_buf_1 m=20"]),
+])
+def test_load_cells_are_one_instance(count, waking, lines):
+    # the load cells are the unit gate's own subckt with a multiplier, never a resized copy
+    cells = snapshot_cells()
+    text = decks.body(decks.Setup(decks.corner("tt"), count, waking=waking, cells=cells))
+    found = [line for line in text.splitlines() if line.startswith(("XLOAD", "XWAKE"))]
+    print("\n".join(found) or "no load cells")
+    assert found == lines
+    assert len(re.findall(r"^\.subckt mcml_buf_1\b", text, flags=re.M | re.I)) == 1
+    assert not re.search(r"^\.subckt mcml_buf_1_", text, flags=re.M | re.I)
+
+
+@pytest.mark.parametrize("levels, high, low", [("stated", 0.06, 0.26), ("driven", 0.0, 0.3)])
+def test_input_levels(levels, high, low):
+    deck = decks.start_deck("wake", decks.corner("ss"), 200, snapshot_cells(), levels)
+    inputs = [line for line in deck.text.splitlines() if line.startswith(("BA ", "BAN "))]
+    print(f"{deck.name}: {inputs}")
+    assert deck.name == f"start_wake_{levels}_ss_200"
+    assert inputs == [f"BA a 0 v = v(vddc) - {high:g}", f"BAN an 0 v = v(vddc) - {low:g}"]
+    with pytest.raises(KeyError):
+        decks.start_deck("wake", decks.corner("ss"), 200, snapshot_cells(), "middle")
 
 
 def test_schematic_fits_the_bench():

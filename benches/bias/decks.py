@@ -14,6 +14,7 @@ for folder in (ROOT, ROOT / "benches" / "sizing"):
 import connections  # noqa: E402
 from common import CORNERS, HIGH_DROP, LOW_DROP, RANGE_FIGURES, fig, output_range  # noqa: E402
 from connections import MatchError, Role  # noqa: E402
+from figures import dc_name, start_name  # noqa: E402
 from fabcml.ngspice import Deck  # noqa: E402
 
 CELL = ROOT / "cells" / "mcml_bias" / "mcml_bias.spice"
@@ -30,6 +31,10 @@ CHECK_LOADS = LOADS
 
 IREF_UA = 10.0
 MIRROR_RATIO = 3
+
+# Input levels of the unit gate and the load cells, as drops below VDD: the worst stated levels, and the
+# full levels that a driving gate gives
+LEVELS = {"stated": (HIGH_DROP, LOW_DROP), "driven": (0.0, 0.3)}
 
 # IREF source: a PMOS mirror whose diode side runs from a supply that is not counted
 SOURCE_PMOS = "w=2.88u l=2u ng=4"
@@ -157,11 +162,6 @@ def rename(text, old, new):
     return text
 
 
-def instance_lines(text):
-    """(index, tokens) of every element line of a subckt text."""
-    return connections.element_lines(text)
-
-
 def move_terminals(text, devices, positions, net, port):
     """Move the node of each device that is on net, at one of positions, onto a port of the subckt."""
     lines = text.splitlines()
@@ -207,37 +207,6 @@ def resistor_copy(name, vdd, end, params, body):
     return f"{name} {vdd} {end} {bodies[body.upper()]} {RESISTOR_MODEL} {' '.join(params)}"
 
 
-# Parameters of a unit gate's MOS that grow with the count of gates lumped into it
-SCALED_PARAMETERS = ("w", "ng", "ad", "as", "pd", "ps")
-
-
-def scaled(text, old, new, count):
-    """A subckt with every MOS width, finger count, junction area and perimeter and every capacitor
-    multiplied by count."""
-    lines = rename(text, old, new).splitlines()
-    for k, tokens in instance_lines("\n".join(lines)):
-        if tokens[0][0] in "cC":
-            tokens[3] = f"{connections.spice_number(tokens[3]) * count:.6g}"
-            lines[k] = " ".join(tokens)
-            continue
-        if not any(token.startswith("w=") for token in tokens):
-            raise MatchError(f"{tokens[0]}: only MOS and capacitors can be scaled")
-        if any(token.lower().startswith("m=") for token in tokens):
-            raise MatchError(f"{tokens[0]}: a multiplier m cannot be scaled")
-        if not any(token.startswith("ng=") for token in tokens):
-            tokens.append("ng=1")
-        for j, token in enumerate(tokens):
-            key, _, value = token.partition("=")
-            if key == "w" and value.endswith("u"):
-                tokens[j] = f"w={float(value.rstrip('u')) * count:.4f}u"
-            elif key == "ng":
-                tokens[j] = f"ng={int(value) * count}"
-            elif key in SCALED_PARAMETERS:
-                tokens[j] = f"{key}={connections.spice_number(value) * count:.6g}"
-        lines[k] = " ".join(tokens)
-    return "\n".join(lines) + "\n"
-
-
 def bias_cell(cells, variant=None):
     """The bias, whole, with one loop opened, or with the amplifier's reference input on a port."""
     text = cells.bias
@@ -273,12 +242,6 @@ def amplifier_copy(cells):
     return "\n".join(text + [".ends vrfp_amplifier"]) + "\n"
 
 
-def load_cells(cells, count):
-    """Subckt text and name of count unit gates lumped into one."""
-    name = f"mcml_buf_1_x{count}"
-    return scaled(cells.gate, "mcml_buf_1", name, count), name
-
-
 # Circuit around the bias
 
 @dataclass(frozen=True)
@@ -291,6 +254,7 @@ class Setup:
     iref: str = ""
     hold_vrfp: bool = False
     waking: int = 0
+    levels: str = "stated"
     shunt: bool = True
     transient: bool = False
     extra: str = ""
@@ -338,26 +302,26 @@ def body(setup):
         ports += " step"
     lines.append(f"XBIAS {ports} {cell_name}")
 
+    high, low = LEVELS[setup.levels]
     lines += [
         "",
-        "* unit gate at the worst stated levels",
-        f"BA a 0 v = v(vddc) - {HIGH_DROP:g}",
-        f"BAN an 0 v = v(vddc) - {LOW_DROP:g}",
+        f"* unit gate, its inputs at the {setup.levels} levels",
+        f"BA a 0 v = v(vddc) - {high:g}",
+        f"BAN an 0 v = v(vddc) - {low:g}",
         "XGATE a an sleep vrfn vrfp y yn vddc 0 mcml_buf_1",
     ]
 
     # load cells, awake and waking
+    # Give each group as one instance with a multiplier, which the models take as that many separate
+    # cells. One device of many fingers has other junctions and edges than as many separate devices.
     awake = setup.loads - 1 - setup.waking
     if awake > 0:
-        text, name = load_cells(setup.netlist, awake)
-        parts.append(text)
-        lines += ["", f"* {awake} more unit gates", f"XLOAD a an sleep vrfn vrfp ly lyn vddl 0 {name}"]
+        lines += ["", f"* {awake} more unit gates",
+                  f"XLOAD a an sleep vrfn vrfp ly lyn vddl 0 mcml_buf_1 m={awake}"]
     if setup.waking:
-        text, name = load_cells(setup.netlist, setup.waking)
-        parts.append(text)
         lines += ["", f"* {setup.waking} unit gates that wake together",
                   f"VSLG sleepg 0 {pulse_down(c.vdd, EVENT_AT, SLEEP_EDGE)}",
-                  f"XWAKE a an sleepg vrfn vrfp wy wyn vddl 0 {name}"]
+                  f"XWAKE a an sleepg vrfn vrfp wy wyn vddl 0 mcml_buf_1 m={setup.waking}"]
 
     if setup.hold_vrfp:
         lines += ["", "* hold VRFP at VDD, then let go",
@@ -413,7 +377,7 @@ def gate_capacitance(instances, devices):
     return "(" + " + ".join(terms) + ")*1e12"
 
 
-def dc_deck(corner, loads, cells=None):
+def dc_deck(corner, loads, cells=None, levels="stated"):
     cells = cells or schematic_cells()
     body_net, params = reference_resistor(cells.bias)
     extra = (f"* copy of the reference resistor at the unit current\n"
@@ -438,8 +402,9 @@ def dc_deck(corner, loads, cells=None):
                     + fig("vrfn_load_pf", gate_capacitance(instances, [("xmt", "nmos")]))
                     + fig("vrfp_load_pf", gate_capacitance(instances, [("xmly", "pmos"), ("xmlyn", "pmos")])))
         required += PROBE_FIGURES
-    return deck(f"dc_{label(corner.name, loads)}", f"mcml_bias operating point {corner.name}, {loads} unit gates",
-                Setup(corner, loads, extra=extra, cells=cells), control, required)
+    return deck(dc_name(corner.name, loads, levels),
+                f"mcml_bias operating point {corner.name}, {loads} unit gates, inputs at the {levels} levels",
+                Setup(corner, loads, levels=levels, extra=extra, cells=cells), control, required)
 
 
 # Amplifier output range
@@ -539,20 +504,20 @@ START_FIGURES = ("swing_settle_ns", "tail_settle_ns", "swing_final_mv", "tail_fi
                  "vrfp_final_v")
 
 
-def start_setup(case, corner, loads, cells=None):
+def start_setup(case, corner, loads, cells=None, levels="stated"):
     """The circuit of one start and the time from which it is timed."""
     if case == "zero":
-        return Setup(corner, loads, ramp=True, transient=True, cells=cells), 0.0
+        return Setup(corner, loads, ramp=True, transient=True, levels=levels, cells=cells), 0.0
     if case == "vrfp_high":
-        return Setup(corner, loads, hold_vrfp=True, transient=True, cells=cells), EVENT_AT
+        return Setup(corner, loads, hold_vrfp=True, transient=True, levels=levels, cells=cells), EVENT_AT
     if case == "wake":
         sleep = pulse_down(corner.vdd, EVENT_AT, SLEEP_EDGE)
-        return Setup(corner, loads, sleep=sleep, transient=True, cells=cells), EVENT_AT
+        return Setup(corner, loads, sleep=sleep, transient=True, levels=levels, cells=cells), EVENT_AT
     raise ValueError(f"unknown start {case}")
 
 
-def start_deck(case, corner, loads, cells=None):
-    setup, begin = start_setup(case, corner, loads, cells)
+def start_deck(case, corner, loads, cells=None, levels="stated"):
+    setup, begin = start_setup(case, corner, loads, cells, levels)
     window = f"from={START_END - FINAL_WINDOW:g} to={START_END:g}"
     control = f"""
 * start
@@ -573,9 +538,9 @@ meas tran tail_settled when tail_error={SETTLE_BAND:g} cross=last
        + fig("tail_settle_ns", f"(tail_settled - {begin:g})*1e9")
        + fig("swing_final_mv", "swing_final*1000") + fig("tail_final_ua", "tail_final*1e6")
        + fig("vrfn_final_v", "vrfn_final") + fig("vrfp_final_v", "vrfp_final"))
-    return deck(f"start_{case}_{label(corner.name, loads)}",
-                f"mcml_bias start, {case.replace('_', ' ')}, {corner.name}, {loads} unit gates", setup, control,
-                START_FIGURES)
+    return deck(start_name(case, levels, corner.name, loads),
+                f"mcml_bias start, {case.replace('_', ' ')}, {corner.name}, {loads} unit gates, inputs at the "
+                f"{levels} levels", setup, control, START_FIGURES)
 
 
 # Group wake-up
@@ -629,6 +594,7 @@ def decks():
             out.append(dc_deck(corner(corner_name), loads))
     for corner_name in SPEC_CORNERS:
         for loads in LOADS:
+            out.append(dc_deck(corner(corner_name), loads, levels="driven"))
             out += load_decks(corner(corner_name), loads)
         out.append(wake_deck(corner(corner_name)))
     for loads in CHECK_LOADS:
@@ -639,9 +605,9 @@ def decks():
 
 
 def load_decks(corner, loads, cells=None):
-    """The loop and start decks of one count of unit gates."""
+    """The loop and start decks of one count of unit gates, every start at both input levels."""
     return ([loop_deck(loop, corner, loads, cells) for loop in BREAKS]
-            + [start_deck(case, corner, loads, cells) for case in STARTS])
+            + [start_deck(case, corner, loads, cells, levels) for case in STARTS for levels in LEVELS])
 
 
 def plain_decks(corner, cells=None):

@@ -162,6 +162,19 @@ def resistor_hand_kohm(resistor_corner, width_um, length_um, temperature_c):
     return (body + heads) * (1 + TC1 * rise + TC2 * rise ** 2) / 1000
 
 
+# Deck names
+
+def dc_name(corner, count, levels="stated"):
+    """The operating-point deck of a count of unit gates; the stated levels' deck also serves the plain rows."""
+    if levels == "stated":
+        return f"dc_{corner}_{count}"
+    return f"dc_{levels}_{corner}_{count}"
+
+
+def start_name(case, levels, corner, count):
+    return f"start_{case}_{levels}_{corner}_{count}"
+
+
 # Worst of several decks
 
 def get(results, name):
@@ -196,19 +209,20 @@ def least_phase_margin(results, corner, count, loops):
     return margin, name
 
 
-def slowest_start(results, corner, count, starts):
-    """The longest settling of the starts, and its deck."""
-    dc = get(results, f"dc_{corner}_{count}")
-    times = {f"start_{case}_{corner}_{count}": settle_ns(get(results, f"start_{case}_{corner}_{count}"), dc,
-                                                         f"start_{case}_{corner}_{count}")
-             for case in starts}
+def slowest_start(results, corner, count, starts, levels):
+    """The longest settling of the starts at every input level, and its deck."""
+    times = {}
+    for case in starts:
+        for level in levels:
+            name = start_name(case, level, corner, count)
+            times[name] = settle_ns(get(results, name), get(results, dc_name(corner, count, level)), name)
     name, time = worst(times, "max")
     return time, name
 
 
 # The whole table
 
-def evaluate(results, spec_corners, range_corners, loads, starts, loops):
+def evaluate(results, spec_corners, range_corners, loads, starts, levels, loops):
     """Rows of the specification from the deck figures, one per corner and load."""
     rows = []
     for corner in spec_corners:
@@ -225,7 +239,7 @@ def evaluate(results, spec_corners, range_corners, loads, starts, loops):
             rows.append(judge("phase_margin_deg", corner, count, value, source))
     for corner in spec_corners:
         for count in loads:
-            value, source = slowest_start(results, corner, count, starts)
+            value, source = slowest_start(results, corner, count, starts, levels)
             rows.append(judge("settle_ns", corner, count, value, source))
     for corner in spec_corners:
         rows.append(judge("wake_swing_mv", corner, None, wake_swing_mv(get(results, f"wake_group_{corner}"),

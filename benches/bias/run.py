@@ -115,14 +115,18 @@ def start_table(results):
     for corner in decks.SPEC_CORNERS:
         for loads in decks.LOADS:
             for case in decks.STARTS:
-                start = results[f"start_{case}_{corner}_{loads}"]
-                rows.append([case.replace("_", " "), corner, str(loads), number(start["swing_settle_ns"], 1),
-                             number(start["tail_settle_ns"], 1), number(start["swing_final_mv"], 1),
-                             number(start["tail_final_ua"], 2)])
+                for levels in decks.LEVELS:
+                    start = results[figures.start_name(case, levels, corner, loads)]
+                    rows.append([case.replace("_", " "), levels, corner, str(loads),
+                                 number(start["swing_settle_ns"], 1), number(start["tail_settle_ns"], 1),
+                                 number(start["swing_final_mv"], 1), number(start["tail_final_ua"], 2)])
     return table("Settling of a unit gate's swing and tail current into 1 % of their final values after each "
                  "start: from all nodes at 0 V with the supplies rising in 1 ns, from VRFP held at VDD and let "
-                 "go, and on wake-up of the bias and every cell by a 50 ps SLEEP edge",
-                 ["start", "corner", "unit gates", "swing ns", "tail ns", "final swing mV", "final tail uA"], rows)
+                 "go, and on wake-up of the bias and every cell by a 50 ps SLEEP edge. The inputs of the unit "
+                 "gate and the load cells sit at the worst stated levels (VDD - 60 and VDD - 260 mV) or at the "
+                 "levels that a driving gate gives (VDD and VDD - 300 mV)",
+                 ["start", "inputs", "corner", "unit gates", "swing ns", "tail ns", "final swing mV",
+                  "final tail uA"], rows)
 
 
 def wake_table(results):
@@ -215,7 +219,7 @@ def main(argv=None):
     # judge the rows
     try:
         rows = figures.evaluate(results, decks.SPEC_CORNERS, decks.RANGE_CORNERS, decks.LOADS, decks.STARTS,
-                                tuple(decks.BREAKS))
+                                tuple(decks.LEVELS), tuple(decks.BREAKS))
         text = HEADER + "\n".join([results_table(rows), operating_table(results), range_table(results),
                                    loop_table(results), start_table(results), wake_table(results),
                                    hand_table(results)])

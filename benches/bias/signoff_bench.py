@@ -39,20 +39,25 @@ def setting(environment):
     corner = decks.Corner(environment["SIGNOFF_CORNER"], None, None, vdd, temperature,
                           environment["SIGNOFF_HEADER"])
 
+    # Take a whole count written as a float too, as signoff sim passes it
     text = environment.get("SIGNOFF_LOAD_CELLS", "")
-    if not text:
-        load_cells = None
-    elif text.isdigit() and int(text) >= 1:
-        load_cells = int(text)
-    else:
-        raise BenchError(f"SIGNOFF_LOAD_CELLS is '{text}', not a count of unit gates")
+    load_cells = None
+    if text:
+        try:
+            count = float(text)
+        except ValueError:
+            count = 0.0
+        if not (math.isfinite(count) and count >= 1 and count == int(count)):
+            raise BenchError(f"SIGNOFF_LOAD_CELLS is '{text}', not a count of unit gates")
+        load_cells = int(count)
     return corner, load_cells, Path(environment["SIGNOFF_NETLIST"]), Path(environment["SIGNOFF_DIR"])
 
 
 def bench_decks(corner, cells, load_cells):
     if load_cells is None:
         return decks.plain_decks(corner, cells)
-    return [decks.dc_deck(corner, load_cells, cells)] + decks.load_decks(corner, load_cells, cells)
+    return ([decks.dc_deck(corner, load_cells, cells, levels) for levels in decks.LEVELS]
+            + decks.load_decks(corner, load_cells, cells))
 
 
 def run_figures(results, corner, load_cells):
@@ -70,7 +75,7 @@ def run_figures(results, corner, load_cells):
                  ("standby_ratio", standby, f"dc_{corner}_1, standby_{corner}")]
     else:
         margin, margin_deck = figures.least_phase_margin(results, corner, load_cells, tuple(decks.BREAKS))
-        settle, settle_deck = figures.slowest_start(results, corner, load_cells, decks.STARTS)
+        settle, settle_deck = figures.slowest_start(results, corner, load_cells, decks.STARTS, tuple(decks.LEVELS))
         found = [("phase_margin_deg", margin, margin_deck), ("settle_ns", settle, settle_deck)]
     for figure, value, source in found:
         if not math.isfinite(value):
