@@ -260,7 +260,7 @@ the wrong sense. Every finding is open until the cell is redesigned and drawn.
 ID    Severity  Failing case                                                    What becomes of it
 ====  ========  ==============================================================  ==============================================================
 M1    serious   The loads run at the edge of saturation (replica Vsd 0.340 V    Open. The swing error row is judged at the replica's node;
-                against Vdsat 0.337 V at tt), so a unit gate at the worst       a gate at the worst stated inputs swings 287 mV (tt) against
+                against Vdsat 0.337 V at tt), so a unit gate at the worst       a gate at the worst stated inputs swings 286 mV (tt) against
                 stated inputs swings 17 % (tt) and 21 % (ss) under the          the 347 mV reference. The replica must copy a gate at those
                 reference                                                       inputs, and the loads must sit in triode
 M2    serious   With one unit gate the wake-up overshoots: VRFP reaches 0.692   Open. The 200-tail wake-up meets 200 ns only through XMCP's
@@ -268,22 +268,21 @@ M2    serious   With one unit gate the wake-up overshoots: VRFP reaches 0.692   
                                                                                 return to VDD
 M3    minor     The reference is 350 mV (tt) and 392 mV (ss), not the plan's    The 350 mV stated swing is the sizing study's choice
                 300 mV; at ss a 5 % error would pass 400 mV                     (doc/sizing.rst). The swing_mv rows are judged at gate
-                                                                                outputs, which swing 307 mV at ss; open until the bias is
+                                                                                outputs, which swing 306 mV at ss; open until the bias is
                                                                                 judged on gates
 M4    minor     The amplifiers' tails are in triode (XMAT Vsd 0.125 V against   Open: bias them from their own low-overdrive mirror
                 Vdsat 0.225 V at tt)
 M5    minor     XMZ lets an amplifier offset move the tail current: 5 mV        Open: an offset budget, or a DC-blocked path that keeps 60
                 moves it 1.2 % (tt)                                             degrees
-M6    minor     The VRFN loop has 64.1 / 65.5 degrees at one tail, 4 to 5       Fixed. The extracted cell gave 57.47 / 58.66 degrees with XMZ
-                degrees over the limit before extraction                        at 0.3 um. XMZ is now 0.35 um wide: 66.6 / 67.8 degrees on
-                                                                                the schematic (make bias) and 62.83 / 63.58 on the extracted
-                                                                                cell (signoff run), at tt / ss
+M6    minor     The VRFN loop has 64.1 / 65.5 degrees at one tail, 4 to 5       Fixed. With XMZ at 0.3/1.05 um and little else on MIRROR the
+                degrees over the limit before extraction                        loop has 68.2 / 68.7 degrees on the schematic (make bias) and
+                                                                                64.14 / 64.04 on the extracted cell (signoff run), at tt / ss
 M7    minor     Entering sleep with 200 tails kicks VRFN to 1.016 V; it takes   Open: wider pull-downs, or a stated minimum sleep time
                 25 ns (tt) to fall under 10 mV
 M8    minor     The VRFP amplifier is a single-stage mirror OTA, not the two-   doc/bias_design.rst now says so; its range at ss ends at
-                stage amplifier the issue names                                 0.150 V, 110 mV under VRFP; a gain stage is open
+                stage amplifier the issue names                                 0.149 V, 111 mV under VRFP; a gain stage is open
 M9    minor     The cell is about 175 um wide (about 365 sites), most of it     Open: smaller compensation and boosters with less standing
-                the two MOS capacitors; the boosters burn about 60 uA           current. The drawn cell is 182.88 um (381 sites), with 1.17 um
+                the two MOS capacitors; the boosters burn about 60 uA           current. The drawn cell is 189.12 um (394 sites), with 1.17 um
                                                                                 between unshared blocks for the router
 ====  ========  ==============================================================  ==============================================================
 
@@ -391,4 +390,14 @@ Q7    minor     A mirror pair whose model ends without a proof skips the        
                 second attempt and goes to lifting                              at their first try
 Q8    minor     The ROUT evidence compares unnamed corridors, and the penalty   Fixed in the text: both corridors are three steps, the one
                 is given in grid steps on an irregular grid                     model ended UNKNOWN, and the penalty is given in nm of wire
+====  ========  ==============================================================  ==============================================================
+
+Findings of the benches
+-----------------------
+
+====  ========  ==============================================================  ==============================================================
+ID    Severity  Failing case                                                    What became of it
+====  ========  ==============================================================  ==============================================================
+L1    serious   With the load gates as separate cells and both input levels,    Fixed: faster amplifiers in both loops; 112.6 and 158.8 ns
+                200 unit gates settled in 204.1 ns (tt) and 212.9 ns (ss)       (signoff run)
 ====  ========  ==============================================================  ==============================================================

@@ -50,23 +50,23 @@ slew of 50 ps and a load of 5 fF on each output.
 Figure                                  mcml_buf_1       sg13g2_buf_1
 ======================================  ===============  ===============
 area                                    41.73 um2        7.26 um2
-delay, rise / fall                      65.0 / 96.4 ps   74.9 / 75.9 ps
-output slew, rise / fall                104.3 / 329.7    -
+delay, rise / fall                      65.0 / 96.0 ps   74.9 / 75.9 ps
+output slew, rise / fall                104.3 / 327.2    -
                                         ps
-supply current, awake                   29.80 uA         -
+supply current, awake                   29.69 uA         -
 standby current, SLEEP at 1             0.071 nA         0.092 nA
-power                                   35.8 uW at any   18.5 fJ a cycle
+power                                   35.6 uW at any   18.5 fJ a cycle
                                         toggle rate
-toggle rate at 90 % of the swing        0.997 GHz        -
-supply current, peak to peak over mean  18.4 %           -
+toggle rate at 90 % of the swing        1.007 GHz        -
+supply current, peak to peak over mean  18.3 %           -
 ======================================  ===============  ===============
 
-The MCML cell draws its tail whatever it does, 1.2 V times 29.80 uA. The kit
+The MCML cell draws its tail whatever it does, 1.2 V times 29.69 uA. The kit
 buffer draws 5.67 fJ on a rising and 5.59 fJ on a falling output from its
 Liberty's internal power tables, and 7.2 fJ to charge 5 fF to 1.2 V, so
-18.5 fJ a cycle. Above 1.94 GHz of output cycles the kit buffer would draw
+18.5 fJ a cycle. Above 1.93 GHz of output cycles the kit buffer would draw
 more than the MCML cell. That is above the MCML cell's own toggle rate of
-0.997 GHz, so within its working range mcml_buf_1 draws more power than
+1.007 GHz, so within its working range mcml_buf_1 draws more power than
 sg13g2_buf_1. What the MCML cell buys is a supply current that moves by
 18 % of its mean while it toggles, against the kit buffer's current pulses,
 which is what a substrate shared with an ADC needs. Each cell on a bias

@@ -89,15 +89,15 @@ same layouts, which agree to the last digit.
 =============  ==========  ==========  ==================  =====================
 Row            tt          ss          Limit               Verdict
 =============  ==========  ==========  ==================  =====================
-swing          287.3 mV    306.8 mV    200 to 400 mV       pass
-gain           1.646       1.685       at least 1.5        pass
-tail           29.80 uA    29.29 uA    25.5 to 34.5 uA     pass
-standby ratio  418,200     -           at least 1000       pass (tt only)
-mismatch       8.84 %      10.91 %     at most 5 %         miss
-ripple         18.43 %     16.75 %     5 %, reported       over
-steering       97.56 %     95.55 %     90 %, reported      met
-toggle rate    0.997 GHz   0.746 GHz   5 GHz, reported     under
-Liberty error  0.79 %      0.94 %      at most 5 %         pass
+swing          286.1 mV    305.6 mV    200 to 400 mV       pass
+gain           1.643       1.682       at least 1.5        pass
+tail           29.69 uA    29.15 uA    25.5 to 34.5 uA     pass
+standby ratio  416,900     -           at least 1000       pass (tt only)
+mismatch       8.85 %      10.91 %     at most 5 %         miss
+ripple         18.33 %     16.65 %     5 %, reported       over
+steering       97.57 %     95.58 %     90 %, reported      met
+toggle rate    1.007 GHz   0.753 GHz   5 GHz, reported     under
+Liberty error  0.81 %      0.92 %      at most 5 %         pass
 =============  ==========  ==========  ==================  =====================
 
 The swing, gain, tail and steering rows use the worst stated input levels
@@ -111,16 +111,16 @@ while Y in one state and Y_N in the other agree within 0.01 %.
 ===============  ===========  ==================================================================  =====
 Figure (tt)      Bench        Second figure                                                       Ratio
 ===============  ===========  ==================================================================  =====
-swing            287.3 mV     304.9 mV = 29.80 uA x 10.23 kohm, a load copy's chord at 300 mV    0.942
-gain             1.646        240.4 uS / (129.1 + 17.0) uS, gm over the output conductances       1.000
-tail             29.80 uA     29.76 uA = 3 x IREF (9.920 uA)                                      1.001
-standby ratio    418,200      420,038 from 0.0710 nA, the sum of the sleep path's off currents    1.004
-mismatch         5.49 and     7.77 fF on each output, summed from the extracted netlist           0.741
+swing            286.1 mV     304.5 mV = 29.69 uA x 10.26 kohm, a load copy's chord at 300 mV    0.940
+gain             1.643        239.7 uS / (129.0 + 16.9) uS, gm over the output conductances       1.000
+tail             29.69 uA     29.76 uA = 3 x IREF (9.920 uA)                                      0.998
+standby ratio    416,900      418,700 from 0.0709 nA, the sum of the sleep path's off currents    1.004
+mismatch         5.49 and     7.77 fF on each output, summed from the extracted netlist           0.742
                  5.76 fF
-ripple           18.43 %      18.43 %, peak to peak and mean read from the run's supply current   1.000
-steering         97.56 %      97.56 % from the pair currents, 29.07 and 0.728 uA                  1.000
-toggle rate      0.997 GHz    1.623 GHz from tau = 10.23 kohm x (5.23 + 5) fF                     0.614
-delay            80.29 ps     90.57 ps = 0.69 x 10.23 kohm x (7.77 + 5) fF                        0.886
+ripple           18.33 %      18.33 %, peak to peak and mean read from the run's supply current   1.000
+steering         97.57 %      97.57 % from the pair currents, 28.97 and 0.721 uA                  1.000
+toggle rate      1.007 GHz    1.619 GHz from tau = 10.26 kohm x (5.23 + 5) fF                     0.622
+delay            80.05 ps     90.79 ps = 0.69 x 10.26 kohm x (7.77 + 5) fF                        0.882
 ===============  ===========  ==================================================================  =====
 
 The mismatch and toggle second figures bound the bench's from above: the
@@ -130,7 +130,7 @@ ratios are therefore judged between 0.5 and 1. The delay's one-pole estimate
 errs both ways and is judged between 0.5 and 1.5, the others between 0.8 and
 1.25. The bench's delay is the mean of the rise and fall from A to Y at
 50 ps and 5 fF, and the Liberty error compares each with lib/fabcml_CORNER.lib
-(64.91 / 95.66 ps against 64.96 / 96.42 ps at tt).
+(64.92 / 95.18 ps against 64.96 / 95.96 ps at tt).
 
 mcml_bias
 ---------
@@ -139,7 +139,7 @@ mcml_bias drives VRFN and VRFP for every cell on its straps. VRFN sets each
 unit tail to three times IREF, and VRFP sets the loads so that a replica half
 gate swings three times IREF times its rppd resistor, 350 mV at tt with a
 10 uA IREF. doc/bias_design.rst describes the circuit and its benches. The
-layout is 182.88 um long (381 sites) and 3.78 um high, 691.29 um², and abuts
+layout is 189.12 um long (394 sites) and 3.78 um high, 714.87 um², and abuts
 kit cells and MCML cells like any row cell. Sign-off judges its rows on its
 extracted netlist, and each passes at tt and ss.
 

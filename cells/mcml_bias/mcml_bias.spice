@@ -13,26 +13,31 @@ XMD MIRROR VRFN DFOOT VSS sg13_lv_nmos w=0.64u l=1.3u ng=1
 XMDF DFOOT SLEEP_N VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 
 * diode drain to the reference's tail node
-* About 39 kohm (64 kohm at ss) makes the diode's drain a resistive node, so that VRFN alone holds the
+* About 34 kohm (56 kohm at ss) makes the diode's drain a resistive node, so that VRFN alone holds the
 * loop's dominant pole. An amplifier offset therefore moves the diode current by the offset over it.
-XMZ MIRROR SLEEP_N QTAIL VSS sg13_lv_nmos w=0.35u l=1.5u ng=1
+* MIRROR holds the loop's second pole, so XMZ is kept small, which puts less of its gate capacitance on
+* MIRROR.
+XMZ MIRROR SLEEP_N QTAIL VSS sg13_lv_nmos w=0.3u l=1.05u ng=1
 
 * start-up follower, off once MIRROR is down at the tail-node level
 * Its drain is SLEEP_N, which is VDD while awake, so that no NMOS strip crosses the row to the VDD rail.
 XMST SLEEP_N MIRROR VRFN VSS sg13_lv_nmos w=3.84u l=0.13u ng=4
 
 * VRFN amplifier bias
-* XMVS adds current while MIRROR is high, which speeds the amplifier through a start.
+* XMVS adds current while MIRROR is high, which speeds the amplifier through a start. XMAT mirrors the
+* VBP diode 8:3.
 XMVN VBP VRFN VSS VSS sg13_lv_nmos w=0.64u l=1.3u ng=1
 XMVS VBP MIRROR VSS VSS sg13_lv_nmos w=0.3u l=1.3u ng=1
-XMVP VBP VBP VDD VDD sg13_lv_pmos w=2.88u l=0.5u ng=4
+XMVP VBP VBP VDD VDD sg13_lv_pmos w=2.16u l=0.5u ng=3
 
 * VRFN amplifier, MIRROR against QTAIL
+* The mirror is wider than the diode, so that NDIODE sits low enough to leave XMA1 out of triode when the
+* tails' drains kick VRFN up.
 XMAT NAMP VBP VDD VDD sg13_lv_pmos w=5.76u l=0.5u ng=8
 XMA1 NDIODE MIRROR NAMP VDD sg13_lv_pmos w=5.76u l=0.2u ng=8
 XMA2 VRFN QTAIL NAMP VDD sg13_lv_pmos w=5.76u l=0.2u ng=8
-XMA3 NDIODE NDIODE VSS VSS sg13_lv_nmos w=0.64u l=1.3u ng=1
-XMA4 VRFN NDIODE VSS VSS sg13_lv_nmos w=0.64u l=1.3u ng=1
+XMA3 NDIODE NDIODE VSS VSS sg13_lv_nmos w=0.915u l=1.3u ng=1
+XMA4 VRFN NDIODE VSS VSS sg13_lv_nmos w=0.915u l=1.3u ng=1
 
 * replica half gate, its pair device held on by SLEEP_N
 XMRL ROUT VRFP VDD VDD sg13_lv_pmos w=1.44u l=0.3u ng=2
@@ -60,12 +65,14 @@ XMB1 PA ROUT PTAIL VSS sg13_lv_nmos w=1.92u l=0.5u ng=2
 XMB2 PB REF PTAIL VSS sg13_lv_nmos w=1.92u l=0.5u ng=2
 
 * diode loads and output mirrors
+* Both sides drive VRFP 1:2. The pull-down side runs through PC at half the current in a quarter-size diode,
+* whose pole then takes that side out of the loop above the one-gate crossover.
 XMB3 PA PA VDD VDD sg13_lv_pmos w=1.44u l=0.5u ng=2
 XMB4 PB PB VDD VDD sg13_lv_pmos w=1.44u l=0.5u ng=2
-XMB5 VRFP PA VDD VDD sg13_lv_pmos w=1.44u l=0.5u ng=2
-XMB6 PC PB VDD VDD sg13_lv_pmos w=1.44u l=0.5u ng=2
-XMB7 PC PC VSS VSS sg13_lv_nmos w=9.6u l=1u ng=10
-XMB8 VRFP PC VSS VSS sg13_lv_nmos w=9.6u l=1u ng=10
+XMB5 VRFP PA VDD VDD sg13_lv_pmos w=2.88u l=0.5u ng=4
+XMB6 PC PB VDD VDD sg13_lv_pmos w=0.72u l=0.5u ng=1
+XMB7 PC PC VSS VSS sg13_lv_nmos w=4.8u l=1u ng=5
+XMB8 VRFP PC VSS VSS sg13_lv_nmos w=19.2u l=1u ng=20
 
 * slew boosters
 * Each is a pair of 1:13 widths whose wide half dumps into VDD. Near balance it passes about 5 % of its

@@ -85,7 +85,7 @@ The plan also names z3-solver, numpy, scipy, liberty-parser and jinja2. PyPI ser
 | Cell | Function | Width (um) | Height (um) | Area (um²) |
 | --- | --- | --- | --- | --- |
 | mcml_buf_1 | Y = A, Y_N = !A | 11.04 | 3.78 | 41.73 |
-| mcml_bias | replica bias: drives VRFN and VRFP from IREF | 182.88 | 3.78 | 691.29 |
+| mcml_bias | replica bias: drives VRFN and VRFP from IREF | 189.12 | 3.78 | 714.87 |
 
 mcml_bias has no logic. Its benches (benches/bias/, doc/bias_design.rst) stand in for the logic check, and it has no Liberty view yet. Its build takes about 7 to 8 minutes on one core, most of it in the router. In CI under `taskset -c 0,1` the build stage, which also characterises mcml_buf_1, took 576 s (the CI run of commit d217d50); the plan's budgets of 4 minutes for cells and views and 15 minutes for characterisation are compared in doc/user_guide.rst, Liberty and Verilog.
 
