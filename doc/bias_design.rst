@@ -162,7 +162,9 @@ XMPP    VRFP pull-down                    NMOS  0.3     0.13    1        SLEEP
 
 The cell has 43 MOS devices and one resistor, with 195 um2 of gate. Every
 NMOS finger is at most 0.96 um and every PMOS finger at most 0.72 um wide. At
-tt the cell draws 234 uA from VDD, IREF included.
+tt the cell draws 212.3 uA from VDD, IREF (9.92 uA) included. The
+operating-point deck of ``make bias`` reads 242.3 uA on its VDD, which also
+feeds the 30 uA of the deck's copy of the reference resistor.
 
 Benches
 -------

@@ -400,4 +400,7 @@ ID    Severity  Failing case                                                    
 ====  ========  ==============================================================  ==============================================================
 L1    serious   With the load gates as separate cells and both input levels,    Fixed: faster amplifiers in both loops; 112.6 and 158.8 ns
                 200 unit gates settled in 204.1 ns (tt) and 212.9 ns (ss)       (signoff run)
+L2    minor     The bias's supply current counted the bench's 30 uA resistor    Fixed in the bias design note, datasheet and user guide
+                copy; the buffer's ripple named a 50 ps slew, not its 1 GHz
+                chain
 ====  ========  ==============================================================  ==============================================================

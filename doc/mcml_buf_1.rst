@@ -44,7 +44,10 @@ Figures at tt
 -------------
 
 The comparison is with the kit's sg13g2_buf_1 at 1.2 V and 25 C, at an input
-slew of 50 ps and a load of 5 fF on each output.
+slew of 50 ps and a load of 5 fF on each output. The supply ripple is read
+instead on the third cell of a chain of four, each output with 5 fF, driven
+by a 1 GHz square wave, and it grows at lower toggle rates and with faster
+input edges.
 
 ======================================  ===============  ===============
 Figure                                  mcml_buf_1       sg13g2_buf_1
@@ -58,7 +61,8 @@ standby current, SLEEP at 1             0.071 nA         0.092 nA
 power                                   35.6 uW at any   18.5 fJ a cycle
                                         toggle rate
 toggle rate at 90 % of the swing        1.007 GHz        -
-supply current, peak to peak over mean  18.3 %           -
+supply current, peak to peak over mean  18.3 % in the    -
+                                        chain at 1 GHz
 ======================================  ===============  ===============
 
 The MCML cell draws its tail whatever it does, 1.2 V times 29.69 uA. The kit
@@ -68,9 +72,10 @@ Liberty's internal power tables, and 7.2 fJ to charge 5 fF to 1.2 V, so
 more than the MCML cell. That is above the MCML cell's own toggle rate of
 1.007 GHz, so within its working range mcml_buf_1 draws more power than
 sg13g2_buf_1. What the MCML cell buys is a supply current that moves by
-18 % of its mean while it toggles, against the kit buffer's current pulses,
-which is what a substrate shared with an ADC needs. Each cell on a bias
-also carries its share of mcml_bias's 233.7 uA (1.2 uA at 200 unit gates).
+18 % of its mean in that chain, against the kit buffer's current pulses,
+which is what a substrate shared with an ADC needs. Each cell on a bias also
+carries its share of mcml_bias's own 212.3 uA at tt (1.1 uA at 200 unit
+gates).
 
 Where the figures come from
 ---------------------------

@@ -86,24 +86,26 @@ alone and adds a second figure for each row at tt. The figures below are
 those of ``make buf`` and of a scratch ``signoff run --only logic,spec`` on the
 same layouts, which agree to the last digit.
 
-=============  ==========  ==========  ==================  =====================
-Row            tt          ss          Limit               Verdict
-=============  ==========  ==========  ==================  =====================
-swing          286.1 mV    305.6 mV    200 to 400 mV       pass
-gain           1.643       1.682       at least 1.5        pass
-tail           29.69 uA    29.15 uA    25.5 to 34.5 uA     pass
-standby ratio  416,900     -           at least 1000       pass (tt only)
-mismatch       8.85 %      10.91 %     at most 5 %         miss
-ripple         18.33 %     16.65 %     5 %, reported       over
-steering       97.57 %     95.58 %     90 %, reported      met
-toggle rate    1.007 GHz   0.753 GHz   5 GHz, reported     under
-Liberty error  0.81 %      0.92 %      at most 5 %         pass
-=============  ==========  ==========  ==================  =====================
+======================  ==========  ==========  ==================  =====================
+Row                     tt          ss          Limit               Verdict
+======================  ==========  ==========  ==================  =====================
+swing                   286.1 mV    305.6 mV    200 to 400 mV       pass
+gain                    1.643       1.682       at least 1.5        pass
+tail                    29.69 uA    29.15 uA    25.5 to 34.5 uA     pass
+standby ratio           416,900     -           at least 1000       pass (tt only)
+mismatch                8.85 %      10.91 %     at most 5 %         miss
+ripple, chain at 1 GHz  18.33 %     16.65 %     5 %, reported       over
+steering                97.57 %     95.58 %     90 %, reported      met
+toggle rate             1.007 GHz   0.753 GHz   5 GHz, reported     under
+Liberty error           0.81 %      0.92 %      at most 5 %         pass
+======================  ==========  ==========  ==================  =====================
 
 The swing, gain, tail and steering rows use the worst stated input levels
 (VDD - 60 mV and VDD - 260 mV). Standby, mismatch, toggle rate and ripple
 drive the inputs at VDD and VDD - 300 mV, and the toggle rate and ripple load
-each output with 5 fF. The mismatch row misses because of the input state,
+each output with 5 fF. The ripple is read on the third cell of a chain of
+four, driven by a 1 GHz square wave, and it grows at lower toggle rates and
+with faster input edges. The mismatch row misses because of the input state,
 not the layout: with both outputs held at one level, the output whose pair
 device is on reads about 0.44 fF more (5.05 against 4.60 fF at tt, both low),
 while Y in one state and Y_N in the other agree within 0.01 %.

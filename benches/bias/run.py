@@ -74,8 +74,10 @@ def operating_table(results):
     return table("Operating point. The reference is 3 IREF times the rppd resistor at the same corner; the "
                  "regulated swing is VDD minus the replica's output. ROUT - REF and MIRROR - QTAIL are the "
                  "input errors of the two amplifiers. The unit gate's swing and tail current are taken with "
-                 "its inputs at the worst stated levels. The bias current includes IREF. The capacitances are "
-                 "the model's gate capacitance of the two capacitors and of the unit gates' tails and loads",
+                 "its inputs at the worst stated levels. The bias current is the deck's whole VDD current, "
+                 "which carries IREF and the 30 uA of the deck's copy of the reference resistor. The "
+                 "capacitances are the model's gate capacitance of the two capacitors and of the unit gates' "
+                 "tails and loads",
                  ["corner", "unit gates", "VRFN V", "VRFP V", "IREF uA", "R kohm", "reference mV",
                   "regulated mV", "ROUT - REF mV", "MIRROR - QTAIL mV", "diode uA", "replica uA",
                   "gate swing mV", "gate tail uA", "bias uA", "XMCN pF", "XMCP pF", "VRFN load pF",
