@@ -32,7 +32,8 @@ SLEEP  A     A_N    Y     Y_N
 =====  ====  =====  ====  ====
 0      1     0      1     0
 0      0     1      0     1
-0      A = A_N      X     X
+0      1     1      X     X
+0      0     0      X     X
 1      any   any    1     1
 =====  ====  =====  ====  ====
 
@@ -88,5 +89,5 @@ mcml_buf_1 delay, slew       lib/fabcml_tt.lib from ``make libs``, the tables at
 sg13g2_buf_1 delay, energy   the kit's sg13g2_stdcell_typ_1p20V_25C.lib, interpolated to
                              50 ps and 5 fF
 current, toggle, ripple      ``make buf`` and ``[[bench]] mcml_buf_1`` of ``signoff run``
-sg13g2_buf_1 standby        the kit's Liberty, cell_leakage_power 110.3 pW over 1.2 V
+sg13g2_buf_1 standby         the kit's Liberty, cell_leakage_power 110.3 pW over 1.2 V
 ===========================  ==================================================================

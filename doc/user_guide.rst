@@ -113,7 +113,7 @@ while Y in one state and Y_N in the other agree within 0.01 %.
 ===============  ===========  ==================================================================  =====
 Figure (tt)      Bench        Second figure                                                       Ratio
 ===============  ===========  ==================================================================  =====
-swing            286.1 mV     304.5 mV = 29.69 uA x 10.26 kohm, a load copy's chord at 300 mV    0.940
+swing            286.1 mV     304.5 mV = 29.69 uA x 10.26 kohm, a load copy's chord at 300 mV     0.940
 gain             1.643        239.7 uS / (129.0 + 16.9) uS, gm over the output conductances       1.000
 tail             29.69 uA     29.76 uA = 3 x IREF (9.920 uA)                                      0.998
 standby ratio    416,900      418,700 from 0.0709 nA, the sum of the sleep path's off currents    1.004
