@@ -271,7 +271,8 @@ Sign-off runs the same figures through its own bench, ``[[bench]] mcml_bias``
 in signoff/central.toml, which writes its decks from the netlist that
 ``signoff`` gives (benches/bias/signoff_bench.py). That netlist is the drawn
 bias as extracted, with mcml_buf_1 extracted as the unit gate. The rows of
-``signoff run signoff/central.toml`` in CI (build/signoff/central/spec/values.csv):
+``signoff run signoff/central.toml`` in the CI run of commit c0f79df
+(build/signoff/central/spec/values.csv):
 
 =============  ==========  ===========  ===========  ============
 Row            Unit gates  tt           ss           Limit
@@ -369,8 +370,8 @@ lifts five times before every group routes. QTAIL, REF and PB, which run
 across the reference branch and the VRFP amplifier, find no route beside the
 metal already routed and lift the groups in their way, which then route again
 after them. Nine groups find no route, or no proof, in the first corridor
-and are joined in stages in a corridor of three steps (plan change R8). The
-route takes about 7 minutes on one core.
+and are joined in stages in a corridor of three steps (plan change R8). In
+the CI run of commit c0f79df under ``taskset -c 0,1`` the route took 405 s.
 
 ``signoff run`` passes the cell in drc, abutment, lvs (44 devices and 6 ports
 match), pex (201.4 fF of wiring), lef and original. Sign-off's LVS does not

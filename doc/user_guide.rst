@@ -83,8 +83,8 @@ The bench of benches/buf/ measures the cell's specification rows on its
 extracted netlist, biased by the extracted mcml_bias with a 10 uA IREF.
 ``signoff run`` runs it as ``[[bench]] mcml_buf_1``, and ``make buf`` runs it
 alone and adds a second figure for each row at tt. The figures below are
-those of ``make buf`` and of a scratch ``signoff run --only logic,spec`` on the
-same layouts, which agree to the last digit.
+those of ``make buf`` and of ``signoff run`` in the CI run of commit c0f79df,
+on the same layouts, which agree to the last digit.
 
 ======================  ==========  ==========  ==================  =====================
 Row                     tt          ss          Limit               Verdict
@@ -190,14 +190,14 @@ slew          20 % and 80 % of the range   A from VDD - 240 mV to
 ============  ===========================  ==========================
 
 Each output's range is its static low and high level at that corner, which
-the library states in a comment beside each cell (Y from 0.8695 to 1.1997 V at
+the library states in a comment beside each cell (Y from 0.8714 to 1.1997 V at
 tt). build/verilog/CELL.v is the cell's Verilog function with a specify block
 whose path delays are the tt library's at 50 ps and 5 fF (fabcml/verilog.py).
 
-In the CI run of commit d217d50 under ``taskset -c 0,1`` the two corner runs
-of mcml_buf_1 took 189 s side by side, and the whole build stage took 576 s,
-most of it the bias's router. Thirteen cells at that rate would take about
-41 minutes against the plan's 15 for characterisation, and the bias alone
+In the CI run of commit c0f79df under ``taskset -c 0,1`` the two corner runs
+of mcml_buf_1 took 116 s side by side, and the whole build stage took 525 s,
+405 s of it the bias's router. Thirteen cells at that rate would take about
+25 minutes against the plan's 15 for characterisation, and the bias alone
 breaks the plan's 4 minutes for cells and views. Each corner run now holds
 150 transients, one for each of six edges at each of the 25 points, because
 every edge starts from the settled state. To meet the budget, the five loads
