@@ -12,7 +12,7 @@ for folder in (ROOT, ROOT / "benches" / "sizing"):
         sys.path.insert(0, str(folder))
 
 import connections  # noqa: E402
-from common import CORNERS, HIGH_DROP, LOW_DROP, RANGE_FIGURES, fig, output_range  # noqa: E402
+from common import CORNERS, DRIVE_DROP, HIGH_DROP, LOW_DROP, RANGE_FIGURES, fig, output_range  # noqa: E402
 from connections import MatchError, Role  # noqa: E402
 from figures import dc_name, start_name  # noqa: E402
 from fabcml.ngspice import Deck  # noqa: E402
@@ -34,7 +34,7 @@ MIRROR_RATIO = 3
 
 # Input levels of the unit gate and the load cells, as drops below VDD: the worst stated levels, and the
 # full levels that a driving gate gives
-LEVELS = {"stated": (HIGH_DROP, LOW_DROP), "driven": (0.0, 0.3)}
+LEVELS = {"stated": (HIGH_DROP, LOW_DROP), "driven": (0.0, DRIVE_DROP)}
 
 # IREF source: a PMOS mirror whose diode side runs from a supply that is not counted
 SOURCE_PMOS = "w=2.88u l=2u ng=4"

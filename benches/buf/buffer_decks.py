@@ -13,7 +13,7 @@ for folder in (ROOT, ROOT / "benches" / "bias", ROOT / "benches" / "sizing"):
 
 import connections  # noqa: E402
 import decks as bias_decks  # noqa: E402
-from common import HIGH_DROP, LOW_DROP, fig, measure  # noqa: E402
+from common import DRIVE_DROP, HIGH_DROP, LOW_DROP, fig, measure  # noqa: E402
 from connections import MatchError, Role  # noqa: E402
 from fabcml.ngspice import Deck  # noqa: E402
 
@@ -25,7 +25,7 @@ SPEC_CORNERS = ("tt", "ss")
 CHECK_CORNER = "tt"
 
 # Input levels below VDD: the logic check's drive, and the worst stated levels
-STATED_DROP = 0.300
+STATED_DROP = DRIVE_DROP
 MID_DROP = (HIGH_DROP + LOW_DROP) / 2
 SPREAD = LOW_DROP - HIGH_DROP
 SWEEP_STEP = 0.5e-3

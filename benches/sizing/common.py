@@ -36,6 +36,9 @@ HIGH_DROP = 0.060
 LOW_DROP = 0.260
 MID_DROP = (HIGH_DROP + LOW_DROP) / 2
 
+# Low input level of the logic check's drive, below VDD; its high level is VDD
+DRIVE_DROP = 0.300
+
 # Specification rows
 GAIN_MIN = 1.5
 SWING_MV = (200.0, 400.0)
