@@ -176,7 +176,7 @@ five faults by schematic probes. The table gives what covers each now.
 ====  ========  ==============================================================  ==============================================================
 ID    Severity  Failing case                                                    What covers it
 ====  ========  ==============================================================  ==============================================================
-G1    serious   A two-level AND with 1.92 um pairs swings 151 mV (tt) and 130    The sizing study's stack tables (``make sizing``) run every
+G1    serious   A two-level AND with 1.92 um pairs swings 151 mV (tt) and 130   The sizing study's stack tables (``make sizing``) run every
                 mV (ss) at the worst stated levels                              gate at those levels, the latch's hold states included. At the
                                                                                 350 mV stated swing and2 needs 5.76/2.88 um pairs for 205 mV
                                                                                 at ss; at 300 mV the latch loses its hold state at ss. The

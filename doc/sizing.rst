@@ -19,18 +19,18 @@ included at the end of this page. A run on two cores takes about 12 minutes
 Chosen operating point
 ----------------------
 
-============================  ====================================  ==========================================
-Quantity                      Value                                 Starting value in the plan
-============================  ====================================  ==========================================
-VDD                           1.20 V (tt), 1.08 V at 125 C (ss)     same
-Unit tail current I           30 uA                                 30 uA
-Stated swing                  350 mV                                300 mV
-Load                          W = 1.44 um in 2 fingers, L = 0.3 um  W = 1.2 um, L = 0.3 um
-Pair of a one-level cell      W = 3.84 um in 4 fingers, L = 0.13 um W = 1.92 um in 2 fingers
-Tail                          W = 1.92 um in 2 fingers, L = 1.3 um  same
-Footer                        W = 1.92 um in 2 fingers, L = 0.13 um same
-mcml_buf_1                    23 sites, 11.04 x 3.78 um, 41.73 um2  19 sites, 34.47 um2
-============================  ====================================  ==========================================
+============================  ======================================  ==========================================
+Quantity                      Value                                   Starting value in the plan
+============================  ======================================  ==========================================
+VDD                           1.20 V (tt), 1.08 V at 125 C (ss)       same
+Unit tail current I           30 uA                                   30 uA
+Stated swing                  350 mV                                  300 mV
+Load                          W = 1.44 um in 2 fingers, L = 0.3 um    W = 1.2 um, L = 0.3 um
+Pair of a one-level cell      W = 3.84 um in 4 fingers, L = 0.13 um   W = 1.92 um in 2 fingers
+Tail                          W = 1.92 um in 2 fingers, L = 1.3 um    same
+Footer                        W = 1.92 um in 2 fingers, L = 0.13 um   same
+mcml_buf_1                    23 sites, 11.04 x 3.78 um, 41.73 um2    19 sites, 34.47 um2
+============================  ======================================  ==========================================
 
 At this point mcml_buf_1 meets every row on the schematic at both corners
 (``make sizing``, buffer and cross-check tables):
@@ -79,18 +79,18 @@ free parameters are the swing, the current and the sizes.
 The hand equations and the simulated numbers at the chosen point, tt
 (``make sizing``, cross-check table):
 
-=============================  ====================================  ==================  ===========  =====
-Figure                         Hand equation                         Hand                Simulated    Ratio
-=============================  ====================================  ==================  ===========  =====
-Swing                          dV = I x R, R = VSD/ID of the on load 29.64 uA x 10.51    299.7 mV     0.962
-                                                                     kohm = 311.5 mV
-Gain                           A = gm / (gds,load + gds,pair)        239.5 uS / (126.6   1.669 (.ac)  1.000
-                                                                     + 16.9) uS = 1.669
-Steering                       I(on pair) / (I(on) + I(off))         28.90 / 29.64 uA    97.5 %       1.000
-Standby                        sum of the off currents of the sleep  26.5 + 30.9 + 14.6  0.072 nA     1.005
-                               path: footer, inverter PMOS, loads'   pA
+=============================  ======================================  ==================  ===========  =====
+Figure                         Hand equation                           Hand                Simulated    Ratio
+=============================  ======================================  ==================  ===========  =====
+Swing                          dV = I x R, R = VSD/ID of the on load   29.64 uA x 10.51    299.7 mV     0.962
+                                                                       kohm = 311.5 mV
+Gain                           A = gm / (gds,load + gds,pair)          239.5 uS / (126.6   1.669 (.ac)  1.000
+                                                                       + 16.9) uS = 1.669
+Steering                       I(on pair) / (I(on) + I(off))           28.90 / 29.64 uA    97.5 %       1.000
+Standby                        sum of the off currents of the sleep    26.5 + 30.9 + 14.6  0.072 nA     1.005
+                               path: footer, inverter PMOS, loads'     pA
                                gate current
-=============================  ====================================  ==================  ===========  =====
+=============================  ======================================  ==================  ===========  =====
 
 The swing's hand figure uses the whole tail current. The on branch carries
 only 28.90 uA of it, which gives 303.7 mV across the on load, and the off
