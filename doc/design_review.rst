@@ -403,4 +403,6 @@ L1    serious   With the load gates as separate cells and both input levels,    
 L2    minor     The bias's supply current counted the bench's 30 uA resistor    Fixed in the bias design note, datasheet and user guide
                 copy; the buffer's ripple named a 50 ps slew, not its 1 GHz
                 chain
+L3    serious   Over chains of mcml_buf_1, OpenSTA on the libraries reads       Open: a failing row in signoff/pending
+                whole paths far slower than ngspice on the extracted cells
 ====  ========  ==============================================================  ==============================================================

@@ -191,8 +191,12 @@ slew          20 % and 80 % of the range   A from VDD - 240 mV to
 
 Each output's range is its static low and high level at that corner, which
 the library states in a comment beside each cell (Y from 0.8714 to 1.1997 V at
-tt). build/verilog/CELL.v is the cell's Verilog function with a specify block
-whose path delays are the tt library's at 50 ps and 5 fF (fabcml/verilog.py).
+tt). Over a chain of mcml_buf_1, OpenSTA with these libraries reads the path
+far slower than the cells run, so the whole-path row fails
+(central:spec:mcml_buf_1.paths in signoff/pending).
+
+build/verilog/CELL.v is the cell's Verilog function with a specify block whose
+path delays are the tt library's at 50 ps and 5 fF (fabcml/verilog.py).
 
 In the CI run of commit c0f79df under ``taskset -c 0,1`` the two corner runs
 of mcml_buf_1 took 116 s side by side, and the whole build stage took 525 s,
