@@ -13,7 +13,7 @@ for folder in (ROOT, ROOT / "benches" / "bias", ROOT / "benches" / "sizing"):
 
 import connections  # noqa: E402
 import decks as bias_decks  # noqa: E402
-from common import DRIVE_DROP, HIGH_DROP, LOW_DROP, fig, measure  # noqa: E402
+from common import DRIVE_DROP, HIGH_DROP, LOW_DROP, MID_DROP, fig, measure  # noqa: E402
 from connections import MatchError, Role  # noqa: E402
 from fabcml.ngspice import Deck  # noqa: E402
 
@@ -24,9 +24,7 @@ BIAS_NAME = "mcml_bias"
 SPEC_CORNERS = ("tt", "ss")
 CHECK_CORNER = "tt"
 
-# Input levels below VDD: the logic check's drive, and the worst stated levels
-STATED_DROP = DRIVE_DROP
-MID_DROP = (HIGH_DROP + LOW_DROP) / 2
+# Spread of the worst stated input levels
 SPREAD = LOW_DROP - HIGH_DROP
 SWEEP_STEP = 0.5e-3
 
@@ -36,7 +34,7 @@ LOAD_FF = 5.0
 # Output levels of the capacitance decks, below VDD, and the frequency that reads them
 # Read at 1 GHz, near the toggle rate, because VRFP and the tail node do not hold still at lower frequencies:
 # at 100 MHz each output reads up to 0.3 fF more at the low level.
-LEVELS = {"high": 0.0, "low": STATED_DROP}
+LEVELS = {"high": 0.0, "low": DRIVE_DROP}
 CAPACITANCE_HZ = 1e9
 
 # Toggle search: square waves from 0.25 to 16 GHz in steps of a quarter octave, each run for 8 periods or
@@ -262,7 +260,7 @@ def dc_deck(corner, cells):
 
 # Standby
 
-STANDBY_STATES = {"1": (0.0, STATED_DROP), "0": (STATED_DROP, 0.0), "equal": (0.0, 0.0)}
+STANDBY_STATES = {"1": (0.0, DRIVE_DROP), "0": (DRIVE_DROP, 0.0), "equal": (0.0, 0.0)}
 STANDBY_FIGURES = tuple(f"standby_{state}_na" for state in STANDBY_STATES)
 OFF_FIGURES = ("footer_off_pa", "inverter_off_pa", "load_gate_pa")
 
@@ -302,7 +300,7 @@ def standby_deck(corner, cells):
 
 # Output capacitance at equal output levels
 
-CAPACITANCE_STATES = {"1": (0.0, STATED_DROP), "0": (STATED_DROP, 0.0)}
+CAPACITANCE_STATES = {"1": (0.0, DRIVE_DROP), "0": (DRIVE_DROP, 0.0)}
 
 
 def capacitance_figure(output, state, level):
@@ -358,10 +356,10 @@ def toggle_deck(corner, cells):
     """The gate with 5 fF on each output, driven at the stated levels by square waves of rising frequency.
 
     The static swing of each state comes first, from the operating point with the wave held at that state."""
-    high, low = corner.vdd, corner.vdd - STATED_DROP
+    high, low = corner.vdd, corner.vdd - DRIVE_DROP
     lines = bias_lines(cells, corner.vdd) + [
         "",
-        f"* gate awake, {LOAD_FF:g} fF on each output, square wave at VDD and VDD - {STATED_DROP * 1000:g} mV",
+        f"* gate awake, {LOAD_FF:g} fF on each output, square wave at VDD and VDD - {DRIVE_DROP * 1000:g} mV",
         f"VDDC vddc 0 dc {corner.vdd:g}",
         "VSL sleep 0 dc 0",
         f"VA a 0 pulse({pulse(high, low, 1e-9)})",
@@ -400,11 +398,11 @@ RIPPLE_FIGURES = ("mean_ua", "peak_to_peak_ua", "maximum_ua", "minimum_ua", "out
 def ripple_deck(corner, cells):
     """A chain of gates, each on its own supply and with 5 fF on each output, the first driven by a square
     wave at the stated levels; the supply current of one stage inside the chain."""
-    high, low = corner.vdd, corner.vdd - STATED_DROP
+    high, low = corner.vdd, corner.vdd - DRIVE_DROP
     half = RIPPLE_PERIOD / 2 - RIPPLE_EDGE
     lines = bias_lines(cells, corner.vdd) + [
         "",
-        f"* square wave at VDD and VDD - {STATED_DROP * 1000:g} mV",
+        f"* square wave at VDD and VDD - {DRIVE_DROP * 1000:g} mV",
         "VSL sleep 0 dc 0",
         f"VA s0a 0 pulse({low:g} {high:g} 0 {RIPPLE_EDGE:g} {RIPPLE_EDGE:g} {half:g} {RIPPLE_PERIOD:g})",
         f"VAN s0an 0 pulse({high:g} {low:g} 0 {RIPPLE_EDGE:g} {RIPPLE_EDGE:g} {half:g} {RIPPLE_PERIOD:g})",
@@ -451,12 +449,12 @@ def edge_points(start, end, ramp):
 def delay_deck(corner, cells):
     """The gate with 5 fF on each output, its pair driven across the stated levels by one ramp each way, and
     Y's static levels that set its threshold."""
-    high, low = corner.vdd, corner.vdd - STATED_DROP
+    high, low = corner.vdd, corner.vdd - DRIVE_DROP
     ramp = ramp_seconds()
-    middle = low + DELAY_SHARE * STATED_DROP
+    middle = low + DELAY_SHARE * DRIVE_DROP
     lines = bias_lines(cells, corner.vdd) + [
         "",
-        f"* gate awake, {LOAD_FF:g} fF on each output, the pair between VDD and VDD - {STATED_DROP * 1000:g} mV",
+        f"* gate awake, {LOAD_FF:g} fF on each output, the pair between VDD and VDD - {DRIVE_DROP * 1000:g} mV",
         f"VDDC vddc 0 dc {corner.vdd:g}",
         "VSL sleep 0 dc 0",
         f"VA a 0 pwl({edge_points(low, low, ramp)})",
@@ -539,7 +537,7 @@ def check_deck(corner, cells):
                + fig("on_pair_ua", finger_sum("xdut", cells.group("pair_a"), "ids", True) + "*1e6")
                + fig("off_pair_ua", finger_sum("xdut", cells.group("pair_an"), "ids", True) + "*1e6")
                + f"\n* sweep the load copy's drop\ndc VDROP 0 0.4 1m\n"
-               + measure("load_chord_ua", "-i(VDROP)*1e6", STATED_DROP))
+               + measure("load_chord_ua", "-i(VDROP)*1e6", DRIVE_DROP))
     return deck(f"check_{corner.name}", f"{GATE_NAME} second figures {corner.name}", corner,
                 [cells.bias, cells.gate, "\n".join(copy)], lines, control, CHECK_FIGURES)
 

@@ -238,7 +238,7 @@ def swing_from_load_mv(dc, check, where="check"):
     """The least tail current times the chord resistance of a load copy at the stated swing."""
     tail, _ = tail_ua(dc, where)
     (chord,) = need(check, ("load_chord_ua",), where)
-    resistance = decks.STATED_DROP / positive(chord, "the load copy's current", where) * 1e6
+    resistance = decks.DRIVE_DROP / positive(chord, "the load copy's current", where) * 1e6
     return tail * resistance / 1000, resistance
 
 

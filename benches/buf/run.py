@@ -45,7 +45,7 @@ def second_figures(results, cells, corner, folder):
     hand, resistance = figures.swing_from_load_mv(dc, check)
     tail, _ = figures.tail_ua(dc)
     found.append(("swing_mv", f"{swing:.1f} mV", f"{hand:.1f} mV = {tail:.2f} uA x {resistance / 1000:.2f} kohm, "
-                  f"the load copy's chord at {decks.STATED_DROP * 1000:g} mV", swing / hand, figures.CHECK_BAND))
+                  f"the load copy's chord at {decks.DRIVE_DROP * 1000:g} mV", swing / hand, figures.CHECK_BAND))
 
     # gain against gm times R
     gain = figures.gain(dc)
