@@ -371,7 +371,8 @@ across the reference branch and the VRFP amplifier, find no route beside the
 metal already routed and lift the groups in their way, which then route again
 after them. Nine groups find no route, or no proof, in the first corridor
 and are joined in stages in a corridor of three steps (plan change R8). In
-the CI run of commit c0f79df under ``taskset -c 0,1`` the route took 405 s.
+the CI runs of commits c0f79df to afcd5b8 under ``taskset -c 0,1`` the route
+took 405 to 692 s.
 
 ``signoff run`` passes the cell in drc, abutment, lvs (44 devices and 6 ports
 match), pex (201.4 fF of wiring), lef and original. Sign-off's LVS does not

@@ -198,15 +198,25 @@ far slower than the cells run, so the whole-path row fails
 build/verilog/CELL.v is the cell's Verilog function with a specify block whose
 path delays are the tt library's at 50 ps and 5 fF (fabcml/verilog.py).
 
-In the CI run of commit c0f79df under ``taskset -c 0,1`` the two corner runs
-of mcml_buf_1 took 116 s side by side, and the whole build stage took 525 s,
-405 s of it the bias's router. Thirteen cells at that rate would take about
-25 minutes against the plan's 15 for characterisation, and the bias alone
-breaks the plan's 4 minutes for cells and views. Each corner run now holds
-150 transients, one for each of six edges at each of the 25 points, because
-every edge starts from the settled state. To meet the budget, the five loads
-of a slew will share one transient as five copies of the cell, which leaves
-30 transients a corner.
+The same cells took different times in four CI runs under ``taskset -c 0,1``
+(commits c0f79df, b4f1ca9, 3ccb2a3 and afcd5b8):
+
+============================================  =========  =========
+Stage                                         Least      Most
+============================================  =========  =========
+two corner runs of mcml_buf_1, side by side   116 s      229.7 s
+the bias's router                             405 s      692 s
+whole build stage                             525 s      927 s
+============================================  =========  =========
+
+All four built the LEF and Liberty files that are committed, which sign-off's
+rebuilt group compares, so the spread is the host's, not the work's.
+Thirteen cells would take about 25 to 50 minutes against the plan's 15 for
+characterisation, and the bias alone breaks the plan's 4 minutes for cells
+and views. Each corner run now holds 150 transients, one for each of six
+edges at each of the 25 points, because every edge starts from the settled
+state. To meet the budget, the five loads of a slew will share one transient
+as five copies of the cell, which leaves 30 transients a corner.
 
 Pin access
 ----------

@@ -87,6 +87,6 @@ The plan also names z3-solver, numpy, scipy, liberty-parser and jinja2. PyPI ser
 | mcml_buf_1 | Y = A, Y_N = !A | 11.04 | 3.78 | 41.73 |
 | mcml_bias | replica bias: drives VRFN and VRFP from IREF | 189.12 | 3.78 | 714.87 |
 
-mcml_bias has no logic. Its benches (benches/bias/, doc/bias_design.rst) stand in for the logic check, and it has no Liberty view yet. Its build takes about 7 to 8 minutes on one core, most of it in the router. In CI under `taskset -c 0,1` the build stage, which also characterises mcml_buf_1, took 525 s (the CI run of commit c0f79df); the plan's budgets of 4 minutes for cells and views and 15 minutes for characterisation are compared in doc/user_guide.rst, Liberty and Verilog.
+mcml_bias has no logic. Its benches (benches/bias/, doc/bias_design.rst) stand in for the logic check, and it has no Liberty view yet. Its build takes about 7 to 8 minutes on one core, most of it in the router. In CI under `taskset -c 0,1` the build stage, which also characterises mcml_buf_1, took 525 to 927 s in the CI runs of commits c0f79df to afcd5b8; the plan's budgets of 4 minutes for cells and views and 15 minutes for characterisation are compared in doc/user_guide.rst, Liberty and Verilog.
 
 For comparison, the kit's sg13g2_buf_1 is 1.92 um wide (7.26 um²), so mcml_buf_1 takes 5.75 times its area. The MCML cell holds eight transistors, two of them long loads and one a 1.3 um tail, and its own sleep inverter and footer. Its input pair is 3.84 um wide in four fingers, the width that the sizing study (doc/sizing.rst) needs for a gain of 1.5. The figures come from `make` (build/lef/mcml_buf_1.lef).
